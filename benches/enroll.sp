@@ -1,0 +1,181 @@
+* enroll: the NBTI enrollment of the subpuf specification (Technique) on transistors, one sample.
+*
+* The header ramps the 256-cell array at RSEL; wordlines at VSS, precharge on, as in the macro.
+* Stress is a delvto shift of 2 mV a step on every conducting PMOS, added to the device's own
+* delvto (corner shift and mismatch draw, read back first: R2 of the plan's review). For a PMOS
+* a higher threshold magnitude is a more negative delvto. The conducting PMOS of a cell is the
+* pull-up on the side that stores 1.
+*   balancing: from the power-up count, hold all ones (count above 128: every Q-side pull-up
+*   xpl conducts) or all zeros (below: every xpr), one step at a time, power-cycle and count,
+*   until the count is within 123..133, it crosses 128, or 20 steps are used;
+*   widening: each cell holds the complement of its balanced power-up value, which stresses the
+*   pull-up of the side that lost; the steps left of the 20 are applied, then power-cycle and
+*   count the cells that changed.
+* Every power-up echoes each cell's V(Q) - V(QB); benches/enroll_post.py prints the figures.
+
+.include ../cells/header.spice
+.include ../cells/puf_array.spice
+.include ../cells/bitcell.spice
+.include ../cells/precharge.spice
+.param rsel=0
+.param tstop={rsel > 0.5 ? 14u : 6u}
+.csparam tsamp={tstop - 10n}
+.csparam tstop={tstop}
+.csparam step_v=0.002
+
+vvdd vdd 0 {vdd}
+vpen pwr_en_s 0 pwl(0 0 200n 0 200.2n {vdd})
+rpen pwr_en_s pwr_en 100
+vrs rsel_s 0 {rsel*vdd}
+rrs rsel_s rsel 100
+xhdr vdd vdda pwr_en rsel pwr_ok vdd 0 header
+cok pwr_ok 0 10f
+vpch pch_b 0 0
+xarr 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
++ blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
++ pch_b vdda 0 puf_array
+.save v(vdda)
+.save v(xarr.xr0c0.q) v(xarr.xr0c0.qb) v(xarr.xr0c1.q) v(xarr.xr0c1.qb) v(xarr.xr0c2.q) v(xarr.xr0c2.qb) v(xarr.xr0c3.q) v(xarr.xr0c3.qb)
+.save v(xarr.xr0c4.q) v(xarr.xr0c4.qb) v(xarr.xr0c5.q) v(xarr.xr0c5.qb) v(xarr.xr0c6.q) v(xarr.xr0c6.qb) v(xarr.xr0c7.q) v(xarr.xr0c7.qb)
+.save v(xarr.xr0c8.q) v(xarr.xr0c8.qb) v(xarr.xr0c9.q) v(xarr.xr0c9.qb) v(xarr.xr0c10.q) v(xarr.xr0c10.qb) v(xarr.xr0c11.q) v(xarr.xr0c11.qb)
+.save v(xarr.xr0c12.q) v(xarr.xr0c12.qb) v(xarr.xr0c13.q) v(xarr.xr0c13.qb) v(xarr.xr0c14.q) v(xarr.xr0c14.qb) v(xarr.xr0c15.q) v(xarr.xr0c15.qb)
+.save v(xarr.xr1c0.q) v(xarr.xr1c0.qb) v(xarr.xr1c1.q) v(xarr.xr1c1.qb) v(xarr.xr1c2.q) v(xarr.xr1c2.qb) v(xarr.xr1c3.q) v(xarr.xr1c3.qb)
+.save v(xarr.xr1c4.q) v(xarr.xr1c4.qb) v(xarr.xr1c5.q) v(xarr.xr1c5.qb) v(xarr.xr1c6.q) v(xarr.xr1c6.qb) v(xarr.xr1c7.q) v(xarr.xr1c7.qb)
+.save v(xarr.xr1c8.q) v(xarr.xr1c8.qb) v(xarr.xr1c9.q) v(xarr.xr1c9.qb) v(xarr.xr1c10.q) v(xarr.xr1c10.qb) v(xarr.xr1c11.q) v(xarr.xr1c11.qb)
+.save v(xarr.xr1c12.q) v(xarr.xr1c12.qb) v(xarr.xr1c13.q) v(xarr.xr1c13.qb) v(xarr.xr1c14.q) v(xarr.xr1c14.qb) v(xarr.xr1c15.q) v(xarr.xr1c15.qb)
+.save v(xarr.xr2c0.q) v(xarr.xr2c0.qb) v(xarr.xr2c1.q) v(xarr.xr2c1.qb) v(xarr.xr2c2.q) v(xarr.xr2c2.qb) v(xarr.xr2c3.q) v(xarr.xr2c3.qb)
+.save v(xarr.xr2c4.q) v(xarr.xr2c4.qb) v(xarr.xr2c5.q) v(xarr.xr2c5.qb) v(xarr.xr2c6.q) v(xarr.xr2c6.qb) v(xarr.xr2c7.q) v(xarr.xr2c7.qb)
+.save v(xarr.xr2c8.q) v(xarr.xr2c8.qb) v(xarr.xr2c9.q) v(xarr.xr2c9.qb) v(xarr.xr2c10.q) v(xarr.xr2c10.qb) v(xarr.xr2c11.q) v(xarr.xr2c11.qb)
+.save v(xarr.xr2c12.q) v(xarr.xr2c12.qb) v(xarr.xr2c13.q) v(xarr.xr2c13.qb) v(xarr.xr2c14.q) v(xarr.xr2c14.qb) v(xarr.xr2c15.q) v(xarr.xr2c15.qb)
+.save v(xarr.xr3c0.q) v(xarr.xr3c0.qb) v(xarr.xr3c1.q) v(xarr.xr3c1.qb) v(xarr.xr3c2.q) v(xarr.xr3c2.qb) v(xarr.xr3c3.q) v(xarr.xr3c3.qb)
+.save v(xarr.xr3c4.q) v(xarr.xr3c4.qb) v(xarr.xr3c5.q) v(xarr.xr3c5.qb) v(xarr.xr3c6.q) v(xarr.xr3c6.qb) v(xarr.xr3c7.q) v(xarr.xr3c7.qb)
+.save v(xarr.xr3c8.q) v(xarr.xr3c8.qb) v(xarr.xr3c9.q) v(xarr.xr3c9.qb) v(xarr.xr3c10.q) v(xarr.xr3c10.qb) v(xarr.xr3c11.q) v(xarr.xr3c11.qb)
+.save v(xarr.xr3c12.q) v(xarr.xr3c12.qb) v(xarr.xr3c13.q) v(xarr.xr3c13.qb) v(xarr.xr3c14.q) v(xarr.xr3c14.qb) v(xarr.xr3c15.q) v(xarr.xr3c15.qb)
+.save v(xarr.xr4c0.q) v(xarr.xr4c0.qb) v(xarr.xr4c1.q) v(xarr.xr4c1.qb) v(xarr.xr4c2.q) v(xarr.xr4c2.qb) v(xarr.xr4c3.q) v(xarr.xr4c3.qb)
+.save v(xarr.xr4c4.q) v(xarr.xr4c4.qb) v(xarr.xr4c5.q) v(xarr.xr4c5.qb) v(xarr.xr4c6.q) v(xarr.xr4c6.qb) v(xarr.xr4c7.q) v(xarr.xr4c7.qb)
+.save v(xarr.xr4c8.q) v(xarr.xr4c8.qb) v(xarr.xr4c9.q) v(xarr.xr4c9.qb) v(xarr.xr4c10.q) v(xarr.xr4c10.qb) v(xarr.xr4c11.q) v(xarr.xr4c11.qb)
+.save v(xarr.xr4c12.q) v(xarr.xr4c12.qb) v(xarr.xr4c13.q) v(xarr.xr4c13.qb) v(xarr.xr4c14.q) v(xarr.xr4c14.qb) v(xarr.xr4c15.q) v(xarr.xr4c15.qb)
+.save v(xarr.xr5c0.q) v(xarr.xr5c0.qb) v(xarr.xr5c1.q) v(xarr.xr5c1.qb) v(xarr.xr5c2.q) v(xarr.xr5c2.qb) v(xarr.xr5c3.q) v(xarr.xr5c3.qb)
+.save v(xarr.xr5c4.q) v(xarr.xr5c4.qb) v(xarr.xr5c5.q) v(xarr.xr5c5.qb) v(xarr.xr5c6.q) v(xarr.xr5c6.qb) v(xarr.xr5c7.q) v(xarr.xr5c7.qb)
+.save v(xarr.xr5c8.q) v(xarr.xr5c8.qb) v(xarr.xr5c9.q) v(xarr.xr5c9.qb) v(xarr.xr5c10.q) v(xarr.xr5c10.qb) v(xarr.xr5c11.q) v(xarr.xr5c11.qb)
+.save v(xarr.xr5c12.q) v(xarr.xr5c12.qb) v(xarr.xr5c13.q) v(xarr.xr5c13.qb) v(xarr.xr5c14.q) v(xarr.xr5c14.qb) v(xarr.xr5c15.q) v(xarr.xr5c15.qb)
+.save v(xarr.xr6c0.q) v(xarr.xr6c0.qb) v(xarr.xr6c1.q) v(xarr.xr6c1.qb) v(xarr.xr6c2.q) v(xarr.xr6c2.qb) v(xarr.xr6c3.q) v(xarr.xr6c3.qb)
+.save v(xarr.xr6c4.q) v(xarr.xr6c4.qb) v(xarr.xr6c5.q) v(xarr.xr6c5.qb) v(xarr.xr6c6.q) v(xarr.xr6c6.qb) v(xarr.xr6c7.q) v(xarr.xr6c7.qb)
+.save v(xarr.xr6c8.q) v(xarr.xr6c8.qb) v(xarr.xr6c9.q) v(xarr.xr6c9.qb) v(xarr.xr6c10.q) v(xarr.xr6c10.qb) v(xarr.xr6c11.q) v(xarr.xr6c11.qb)
+.save v(xarr.xr6c12.q) v(xarr.xr6c12.qb) v(xarr.xr6c13.q) v(xarr.xr6c13.qb) v(xarr.xr6c14.q) v(xarr.xr6c14.qb) v(xarr.xr6c15.q) v(xarr.xr6c15.qb)
+.save v(xarr.xr7c0.q) v(xarr.xr7c0.qb) v(xarr.xr7c1.q) v(xarr.xr7c1.qb) v(xarr.xr7c2.q) v(xarr.xr7c2.qb) v(xarr.xr7c3.q) v(xarr.xr7c3.qb)
+.save v(xarr.xr7c4.q) v(xarr.xr7c4.qb) v(xarr.xr7c5.q) v(xarr.xr7c5.qb) v(xarr.xr7c6.q) v(xarr.xr7c6.qb) v(xarr.xr7c7.q) v(xarr.xr7c7.qb)
+.save v(xarr.xr7c8.q) v(xarr.xr7c8.qb) v(xarr.xr7c9.q) v(xarr.xr7c9.qb) v(xarr.xr7c10.q) v(xarr.xr7c10.qb) v(xarr.xr7c11.q) v(xarr.xr7c11.qb)
+.save v(xarr.xr7c12.q) v(xarr.xr7c12.qb) v(xarr.xr7c13.q) v(xarr.xr7c13.qb) v(xarr.xr7c14.q) v(xarr.xr7c14.qb) v(xarr.xr7c15.q) v(xarr.xr7c15.qb)
+.save v(xarr.xr8c0.q) v(xarr.xr8c0.qb) v(xarr.xr8c1.q) v(xarr.xr8c1.qb) v(xarr.xr8c2.q) v(xarr.xr8c2.qb) v(xarr.xr8c3.q) v(xarr.xr8c3.qb)
+.save v(xarr.xr8c4.q) v(xarr.xr8c4.qb) v(xarr.xr8c5.q) v(xarr.xr8c5.qb) v(xarr.xr8c6.q) v(xarr.xr8c6.qb) v(xarr.xr8c7.q) v(xarr.xr8c7.qb)
+.save v(xarr.xr8c8.q) v(xarr.xr8c8.qb) v(xarr.xr8c9.q) v(xarr.xr8c9.qb) v(xarr.xr8c10.q) v(xarr.xr8c10.qb) v(xarr.xr8c11.q) v(xarr.xr8c11.qb)
+.save v(xarr.xr8c12.q) v(xarr.xr8c12.qb) v(xarr.xr8c13.q) v(xarr.xr8c13.qb) v(xarr.xr8c14.q) v(xarr.xr8c14.qb) v(xarr.xr8c15.q) v(xarr.xr8c15.qb)
+.save v(xarr.xr9c0.q) v(xarr.xr9c0.qb) v(xarr.xr9c1.q) v(xarr.xr9c1.qb) v(xarr.xr9c2.q) v(xarr.xr9c2.qb) v(xarr.xr9c3.q) v(xarr.xr9c3.qb)
+.save v(xarr.xr9c4.q) v(xarr.xr9c4.qb) v(xarr.xr9c5.q) v(xarr.xr9c5.qb) v(xarr.xr9c6.q) v(xarr.xr9c6.qb) v(xarr.xr9c7.q) v(xarr.xr9c7.qb)
+.save v(xarr.xr9c8.q) v(xarr.xr9c8.qb) v(xarr.xr9c9.q) v(xarr.xr9c9.qb) v(xarr.xr9c10.q) v(xarr.xr9c10.qb) v(xarr.xr9c11.q) v(xarr.xr9c11.qb)
+.save v(xarr.xr9c12.q) v(xarr.xr9c12.qb) v(xarr.xr9c13.q) v(xarr.xr9c13.qb) v(xarr.xr9c14.q) v(xarr.xr9c14.qb) v(xarr.xr9c15.q) v(xarr.xr9c15.qb)
+.save v(xarr.xr10c0.q) v(xarr.xr10c0.qb) v(xarr.xr10c1.q) v(xarr.xr10c1.qb) v(xarr.xr10c2.q) v(xarr.xr10c2.qb) v(xarr.xr10c3.q) v(xarr.xr10c3.qb)
+.save v(xarr.xr10c4.q) v(xarr.xr10c4.qb) v(xarr.xr10c5.q) v(xarr.xr10c5.qb) v(xarr.xr10c6.q) v(xarr.xr10c6.qb) v(xarr.xr10c7.q) v(xarr.xr10c7.qb)
+.save v(xarr.xr10c8.q) v(xarr.xr10c8.qb) v(xarr.xr10c9.q) v(xarr.xr10c9.qb) v(xarr.xr10c10.q) v(xarr.xr10c10.qb) v(xarr.xr10c11.q) v(xarr.xr10c11.qb)
+.save v(xarr.xr10c12.q) v(xarr.xr10c12.qb) v(xarr.xr10c13.q) v(xarr.xr10c13.qb) v(xarr.xr10c14.q) v(xarr.xr10c14.qb) v(xarr.xr10c15.q) v(xarr.xr10c15.qb)
+.save v(xarr.xr11c0.q) v(xarr.xr11c0.qb) v(xarr.xr11c1.q) v(xarr.xr11c1.qb) v(xarr.xr11c2.q) v(xarr.xr11c2.qb) v(xarr.xr11c3.q) v(xarr.xr11c3.qb)
+.save v(xarr.xr11c4.q) v(xarr.xr11c4.qb) v(xarr.xr11c5.q) v(xarr.xr11c5.qb) v(xarr.xr11c6.q) v(xarr.xr11c6.qb) v(xarr.xr11c7.q) v(xarr.xr11c7.qb)
+.save v(xarr.xr11c8.q) v(xarr.xr11c8.qb) v(xarr.xr11c9.q) v(xarr.xr11c9.qb) v(xarr.xr11c10.q) v(xarr.xr11c10.qb) v(xarr.xr11c11.q) v(xarr.xr11c11.qb)
+.save v(xarr.xr11c12.q) v(xarr.xr11c12.qb) v(xarr.xr11c13.q) v(xarr.xr11c13.qb) v(xarr.xr11c14.q) v(xarr.xr11c14.qb) v(xarr.xr11c15.q) v(xarr.xr11c15.qb)
+.save v(xarr.xr12c0.q) v(xarr.xr12c0.qb) v(xarr.xr12c1.q) v(xarr.xr12c1.qb) v(xarr.xr12c2.q) v(xarr.xr12c2.qb) v(xarr.xr12c3.q) v(xarr.xr12c3.qb)
+.save v(xarr.xr12c4.q) v(xarr.xr12c4.qb) v(xarr.xr12c5.q) v(xarr.xr12c5.qb) v(xarr.xr12c6.q) v(xarr.xr12c6.qb) v(xarr.xr12c7.q) v(xarr.xr12c7.qb)
+.save v(xarr.xr12c8.q) v(xarr.xr12c8.qb) v(xarr.xr12c9.q) v(xarr.xr12c9.qb) v(xarr.xr12c10.q) v(xarr.xr12c10.qb) v(xarr.xr12c11.q) v(xarr.xr12c11.qb)
+.save v(xarr.xr12c12.q) v(xarr.xr12c12.qb) v(xarr.xr12c13.q) v(xarr.xr12c13.qb) v(xarr.xr12c14.q) v(xarr.xr12c14.qb) v(xarr.xr12c15.q) v(xarr.xr12c15.qb)
+.save v(xarr.xr13c0.q) v(xarr.xr13c0.qb) v(xarr.xr13c1.q) v(xarr.xr13c1.qb) v(xarr.xr13c2.q) v(xarr.xr13c2.qb) v(xarr.xr13c3.q) v(xarr.xr13c3.qb)
+.save v(xarr.xr13c4.q) v(xarr.xr13c4.qb) v(xarr.xr13c5.q) v(xarr.xr13c5.qb) v(xarr.xr13c6.q) v(xarr.xr13c6.qb) v(xarr.xr13c7.q) v(xarr.xr13c7.qb)
+.save v(xarr.xr13c8.q) v(xarr.xr13c8.qb) v(xarr.xr13c9.q) v(xarr.xr13c9.qb) v(xarr.xr13c10.q) v(xarr.xr13c10.qb) v(xarr.xr13c11.q) v(xarr.xr13c11.qb)
+.save v(xarr.xr13c12.q) v(xarr.xr13c12.qb) v(xarr.xr13c13.q) v(xarr.xr13c13.qb) v(xarr.xr13c14.q) v(xarr.xr13c14.qb) v(xarr.xr13c15.q) v(xarr.xr13c15.qb)
+.save v(xarr.xr14c0.q) v(xarr.xr14c0.qb) v(xarr.xr14c1.q) v(xarr.xr14c1.qb) v(xarr.xr14c2.q) v(xarr.xr14c2.qb) v(xarr.xr14c3.q) v(xarr.xr14c3.qb)
+.save v(xarr.xr14c4.q) v(xarr.xr14c4.qb) v(xarr.xr14c5.q) v(xarr.xr14c5.qb) v(xarr.xr14c6.q) v(xarr.xr14c6.qb) v(xarr.xr14c7.q) v(xarr.xr14c7.qb)
+.save v(xarr.xr14c8.q) v(xarr.xr14c8.qb) v(xarr.xr14c9.q) v(xarr.xr14c9.qb) v(xarr.xr14c10.q) v(xarr.xr14c10.qb) v(xarr.xr14c11.q) v(xarr.xr14c11.qb)
+.save v(xarr.xr14c12.q) v(xarr.xr14c12.qb) v(xarr.xr14c13.q) v(xarr.xr14c13.qb) v(xarr.xr14c14.q) v(xarr.xr14c14.qb) v(xarr.xr14c15.q) v(xarr.xr14c15.qb)
+.save v(xarr.xr15c0.q) v(xarr.xr15c0.qb) v(xarr.xr15c1.q) v(xarr.xr15c1.qb) v(xarr.xr15c2.q) v(xarr.xr15c2.qb) v(xarr.xr15c3.q) v(xarr.xr15c3.qb)
+.save v(xarr.xr15c4.q) v(xarr.xr15c4.qb) v(xarr.xr15c5.q) v(xarr.xr15c5.qb) v(xarr.xr15c6.q) v(xarr.xr15c6.qb) v(xarr.xr15c7.q) v(xarr.xr15c7.qb)
+.save v(xarr.xr15c8.q) v(xarr.xr15c8.qb) v(xarr.xr15c9.q) v(xarr.xr15c9.qb) v(xarr.xr15c10.q) v(xarr.xr15c10.qb) v(xarr.xr15c11.q) v(xarr.xr15c11.qb)
+.save v(xarr.xr15c12.q) v(xarr.xr15c12.qb) v(xarr.xr15c13.q) v(xarr.xr15c13.qb) v(xarr.xr15c14.q) v(xarr.xr15c14.qb) v(xarr.xr15c15.q) v(xarr.xr15c15.qb)
+
+* KLU: 2.5 times faster than Sparse 1.3 on the macro's matrix (the kit's body-resistor nodes)
+.options klu
+
+.control
+* ---- power-up count
+tran 2n $&tstop
+meas tran tmid when v(vdda)=0.6 rise=1
+let d00 = v(xarr.xr0c0.q) - v(xarr.xr0c0.qb)
+meas tran dq00 find d00 at=$&tmid
+let dq00_mv = dq00 * 1000
+echo "dq00_mv = $&dq00_mv"
+let n0 = 0
+foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let dcell = v(xarr.xr$r[0]c$c[0].q) - v(xarr.xr$r[0]c$c[0].qb)
+    meas tran dcv find dcell at=$&tsamp
+    echo "enroll: cell 0 $r $c $&dcv"
+    let n0 = n0 + (dcv gt 0)
+  end
+end
+* ---- balancing
+let nb = n0
+let steps = 0
+let above = n0 gt 128
+let busy = abs(n0 - 128) gt 5
+while busy
+  foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      if above
+      let dv = @m.xarr.xr$r[0]c$c[0].xpl.msky130_fd_pr__pfet_01v8[delvto] - step_v
+      alter @m.xarr.xr$r[0]c$c[0].xpl.msky130_fd_pr__pfet_01v8[delvto] = $&dv
+      else
+      let dv = @m.xarr.xr$r[0]c$c[0].xpr.msky130_fd_pr__pfet_01v8[delvto] - step_v
+      alter @m.xarr.xr$r[0]c$c[0].xpr.msky130_fd_pr__pfet_01v8[delvto] = $&dv
+      end
+    end
+  end
+  let steps = steps + 1
+  tran 2n $&tstop
+  let nb = 0
+  foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      let dcell = v(xarr.xr$r[0]c$c[0].q) - v(xarr.xr$r[0]c$c[0].qb)
+      meas tran dcv find dcell at=$&tsamp
+      echo "enroll: cell $&steps $r $c $&dcv"
+      let nb = nb + (dcv gt 0)
+    end
+  end
+  let busy = (abs(nb - 128) gt 5) * ((nb gt 128) eq above) * (steps lt 20)
+end
+* ---- widening: the steps left of the 20, on each cell's losing side
+let wsteps = 20 - steps
+let wv = wsteps * step_v
+foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let dcell = v(xarr.xr$r[0]c$c[0].q) - v(xarr.xr$r[0]c$c[0].qb)
+    meas tran dcv find dcell at=$&tsamp
+    if dcv gt 0
+      let dv = @m.xarr.xr$r[0]c$c[0].xpr.msky130_fd_pr__pfet_01v8[delvto] - wv
+      alter @m.xarr.xr$r[0]c$c[0].xpr.msky130_fd_pr__pfet_01v8[delvto] = $&dv
+    else
+      let dv = @m.xarr.xr$r[0]c$c[0].xpl.msky130_fd_pr__pfet_01v8[delvto] - wv
+      alter @m.xarr.xr$r[0]c$c[0].xpl.msky130_fd_pr__pfet_01v8[delvto] = $&dv
+    end
+  end
+end
+tran 2n $&tstop
+foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let dcell = v(xarr.xr$r[0]c$c[0].q) - v(xarr.xr$r[0]c$c[0].qb)
+    meas tran dcv find dcell at=$&tsamp
+    echo "enroll: cell widened $r $c $&dcv"
+  end
+end
+echo "enroll: steps $&steps $&wsteps"
+rusage time
+rusage tranpoints
+.endc

@@ -1,0 +1,242 @@
+* ramp: header power-up ramp into the array, reads after PWR_OK, turn-off and clamp
+*
+* The header (cells/header.spice) ramps VDDA into the 16x16 array with its dummies and
+* precharge (cells/puf_array.spice). PWR_EN rises at 0.5 us; reads start at a fixed time
+* past the slowest ramp of the setting (the bench checks that PWR_OK came first): PCH_B and
+* WL0 pulsed at 50 MHz for 20 cycles, so one bitline of each column discharges and the
+* precharge draws its charge from VDDA. PWR_EN then falls and the clamp empties VDDA.
+* Figures:
+*   t1090_us       VDDA 10 -> 90 % of VDDH
+*   pwrok_edges    rising plus falling edges of PWR_OK while PWR_EN is high (1 expected)
+*   vdda_dip_mv    largest fall of VDDA below its running peak from PWR_OK to the reads
+*                  (the ramp-done kick; VDDA is still at about 93 % when PWR_OK sets)
+*   vdda_droop_mv  largest drop of VDDA below VDDH during the reads
+*   vdda_peak_mv   VDDA peak above VDDH after PWR_EN falls
+*   clamp_ns       PWR_EN falling to VDDA below 5 % of VDDH
+*   ibias_ua       VDD current of the header at mid-ramp (bias and logic)
+*   iq_ok_na       VDD plus VDDH current of header and idle array after PWR_OK, no reads
+
+.include ../cells/header.spice
+.include ../cells/puf_array.spice
+
+.param rsel=0
+.param ton=0.5u
+* read start: past the slowest ramp of the setting at every corner (ss slow about 10 us)
+.param trd={7u + 7u*rsel}
+.param toff={trd + 0.6u}
+.param tend={toff + 0.6u}
+.option method=gear
+.csparam tonc={ton}
+.csparam trdc={trd}
+.csparam toffc={toff}
+.csparam tendc={tend}
+
+* supplies: VDDH on its own source so that the array's current is seen apart
+vvdd  vdd  0 {vdd}
+vvddh vddh 0 {vdd}
+
+* logic inputs through 1 kohm with 2 ns edges (the sequencer's output stage)
+vpe  pe 0 pwl 0 0 {ton} 0 {ton+2n} {vdd} {toff} {vdd} {toff+2n} 0
+rpe  pe pwr_en 1k
+vrs  rs 0 {rsel*vdd}
+rrs  rs rsel_in 1k
+cok  pwr_ok 0 10f
+
+xhdr vddh vdda pwr_en rsel_in pwr_ok vdd 0 header
+
+* array: WL0 pulsed, other rows held low through their drivers' on-resistance. The WL
+* pulse (0.2 ns edges, 0.2 ns top) is short, as the macro's self-timed WL that ends after
+* SAE at a split of a few hundred mV, so that a read costs the 0.3 to 0.5 pC of the
+* architecture (qread_pc prints it); a 6 ns pulse empties the bitlines (1.1 pC)
+vpch pchs 0 pulse(0 {vdd} {trd} 0.3n 0.3n 8n 20n 20)
+rpch pchs pch_b 200
+vwl  wls 0 pulse(0 {vdd} {trd+1n} 0.2n 0.2n 0.2n 20n 20)
+rwl0 wls wl0 500
+rwl1 wl1 0 500
+rwl2 wl2 0 500
+rwl3 wl3 0 500
+rwl4 wl4 0 500
+rwl5 wl5 0 500
+rwl6 wl6 0 500
+rwl7 wl7 0 500
+rwl8 wl8 0 500
+rwl9 wl9 0 500
+rwl10 wl10 0 500
+rwl11 wl11 0 500
+rwl12 wl12 0 500
+rwl13 wl13 0 500
+rwl14 wl14 0 500
+rwl15 wl15 0 500
+* bitline wire load, estimated (45 um of metal at about 0.1 fF/um, plus via and spacing:
+* 35 fF a line) until the array's drawn wire loads land; with the cells' drains a line is
+* about 45 fF, so a read that splits it by 0.6 V costs 16 x 45 fF x 0.6 V = 0.43 pC
+cbl0 bl0 0 35f
+cblb0 blb0 0 35f
+cbl1 bl1 0 35f
+cblb1 blb1 0 35f
+cbl2 bl2 0 35f
+cblb2 blb2 0 35f
+cbl3 bl3 0 35f
+cblb3 blb3 0 35f
+cbl4 bl4 0 35f
+cblb4 blb4 0 35f
+cbl5 bl5 0 35f
+cblb5 blb5 0 35f
+cbl6 bl6 0 35f
+cblb6 blb6 0 35f
+cbl7 bl7 0 35f
+cblb7 blb7 0 35f
+cbl8 bl8 0 35f
+cblb8 blb8 0 35f
+cbl9 bl9 0 35f
+cblb9 blb9 0 35f
+cbl10 bl10 0 35f
+cblb10 blb10 0 35f
+cbl11 bl11 0 35f
+cblb11 blb11 0 35f
+cbl12 bl12 0 35f
+cblb12 blb12 0 35f
+cbl13 bl13 0 35f
+cblb13 blb13 0 35f
+cbl14 bl14 0 35f
+cblb14 blb14 0 35f
+cbl15 bl15 0 35f
+cblb15 blb15 0 35f
+xarr wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
++ blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
++ pch_b vdda 0 puf_array
+
+.control
+set num_threads=1
+save v(vdda) v(vddh) v(pwr_ok) v(pwr_en) v(bl0) v(blb0) i(vvdd) i(vvddh) v(xhdr.g)
+let vdd_v = 0
+let fail = 0
+* 1 ns at most: resolves the 20 ns read cycles, and keeps Newton from jumping the latch
+* when the array's cells resolve (a 5 ns cap let one run set PWR_OK at 56 %)
+tran 0.2n $&tendc 0 1n
+let vdd_v = v(vddh)[0]
+echo "vddh = $&vdd_v"
+
+* ---- ramp time
+let t10 = -1
+let t90 = -1
+meas tran t10 when v(vdda)=$&vdd_v*0.1 rise=1
+meas tran t90 when v(vdda)=$&vdd_v*0.9 rise=1
+if t10 < 0 | t90 < 0
+  echo "Error: VDDA never crossed 10 % and 90 % of VDDH"
+  let fail = 1
+end
+let t1090_us = (t90 - t10)*1e6
+echo "t1090_us = $&t1090_us"
+
+* ---- PWR_OK: first rise, and edges while PWR_EN is high
+let tok = -1
+meas tran tok when v(pwr_ok)=$&vdd_v*0.5 rise=1
+let ten = -1
+let tdis = -1
+meas tran ten when v(pwr_en)=$&vdd_v*0.5 rise=1
+meas tran tdis when v(pwr_en)=$&vdd_v*0.5 fall=1
+let tstart = -1
+meas tran tstart when v(pwr_ok)=$&vdd_v*0.5 rise=1
+if tok < 0 | ten < 0 | tdis < 0
+  echo "Error: PWR_OK or PWR_EN edge missing"
+  let fail = 1
+end
+let tok_us = tok*1e6
+echo "tok_us = $&tok_us"
+* edges: count changes of the PWR_OK logic level between PWR_EN rising and falling
+let lvl = v(pwr_ok) gt vdd_v*0.5
+let win = (time gt ten) * (time lt tdis)
+let np = length(lvl)
+let d = abs(lvl[1,np-1] - lvl[0,np-2]) * win[1,np-1]
+let pwrok_edges = mean(d)*(np-1)
+echo "pwrok_edges = $&pwrok_edges"
+
+* reads must start after PWR_OK, at every corner
+if tok > trdc - 0.3u
+  echo "Error: PWR_OK came later than 0.3 us before the reads"
+  let fail = 1
+end
+
+* ---- dip after ramp-done: largest fall of VDDA below its running peak, PWR_OK to reads
+let va = v(vdda)
+let i0 = mean(time lt tok)*np
+let i1 = mean(time lt trdc)*np
+let i = i0
+let rm = va[i0]
+let dip = 0
+while i < i1
+  if va[i] > rm
+    let rm = va[i]
+  end
+  if rm - va[i] > dip
+    let dip = rm - va[i]
+  end
+  let i = i + 1
+end
+let vdda_dip_mv = dip*1000
+echo "vdda_dip_mv = $&vdda_dip_mv"
+
+* ---- droop in the reads (20 cycles from trdc), below VDDH
+let vdrop = -1
+let vdd_minus_a = v(vddh)-v(vdda)
+let trde = trdc + 400n
+meas tran vdrop max vdd_minus_a from=$&trdc to=$&trde
+if vdrop < 0
+  echo "Error: no droop measure in the reads"
+  let fail = 1
+end
+let vdda_droop_mv = vdrop*1000
+echo "vdda_droop_mv = $&vdda_droop_mv"
+* the reads did draw charge: bitline 0 split at the first WL pulse
+let blsplit = -1
+let bl0split = abs(v(bl0)-v(blb0))
+let trd8 = trdc + 8n
+meas tran blsplit max bl0split from=$&trdc to=$&trd8
+let bl_split_mv = blsplit*1000
+echo "bl_split_mv = $&bl_split_mv"
+let ivddh_rd = 0
+meas tran ivddh_rd avg i(vvddh) from=$&trdc to=$&trde
+let qread_pc = -ivddh_rd*20n*1e12
+echo "qread_pc = $&qread_pc"
+
+* ---- turn-off: VDDA peak above VDDH, and the clamp
+let vpk = -1
+let a_minus_vdd = v(vdda)-v(vddh)
+meas tran vpk max a_minus_vdd from=$&tdis to=$&tendc
+let vdda_peak_mv = vpk*1000
+echo "vdda_peak_mv = $&vdda_peak_mv"
+let tcl = -1
+meas tran tcl when v(vdda)=$&vdd_v*0.05 fall=1 from=$&tdis
+if tcl < 0
+  echo "Error: the clamp did not take VDDA below 5 %"
+  let fail = 1
+end
+let clamp_ns = (tcl - tdis)*1e9
+echo "clamp_ns = $&clamp_ns"
+let vend = -1
+let tend1 = tendc - 2n
+meas tran vend find v(vdda) at=$&tend1
+let vdda_end_mv = vend*1000
+echo "vdda_end_mv = $&vdda_end_mv"
+
+* ---- currents: header bias at mid-ramp; header and idle array after PWR_OK
+let ib = 0
+meas tran ib avg i(vvdd) from=$&t10 to=$&t90
+let ibias_ua = -ib*1e6
+echo "ibias_ua = $&ibias_ua"
+let iq1 = 0
+let iq2 = 0
+let tq1 = tok + 1.5u
+let tq2 = trdc - 0.1u
+meas tran iq1 avg i(vvdd) from=$&tq1 to=$&tq2
+meas tran iq2 avg i(vvddh) from=$&tq1 to=$&tq2
+let iq_ok_na = -(iq1+iq2)*1e9
+echo "iq_ok_na = $&iq_ok_na"
+if fail > 0
+  echo "Error: ramp bench failed"
+end
+.endc
+
+.end

@@ -1,0 +1,139 @@
+# Design failures met, with cause and fix
+
+Each entry: what failed, where it was seen, the cause, and the fix now in the design.
+
+## ctrl: gate parameters named ln and lp
+- Seen: ngspice refused cells/ctrl.spice (`Expression err: ln`) in the first ctrl and rowdec timing run.
+- Cause: `ln` is ngspice's natural logarithm, so a subcircuit parameter of that name cannot be read.
+- Fix: the inverter's length parameters are `lnl` and `lpl`.
+
+## macro bench: the sequencer never left reset
+- Seen: the first macro run at tt (two samples, 38 CPU-minutes each) ended with PWR_EN never high,
+  no read, and every figure missing.
+- Cause: d_cosim hands a Verilog vector to the port list most significant bit first, so the
+  bench's list `[clk rst_n ...]` fed CLK into din[19] (Q15) and RST_N into din[18].
+- Fix: benches/macro.sp lists din[19]..din[0] and dout[55]..dout[0]; the ordering is stated
+  beside the instance. Found by a short deck of the bridges and the sequencer alone, which now
+  runs before any long macro run.
+
+## benches: a measure of an expression
+- Seen: `meas tran d find v(q) - v(qb) at=...` failed in ngspice 45 ("bad syntax of WHEN").
+- Cause: `find` takes a vector, not an expression.
+- Fix: every bench first makes the difference a vector (`let d = v(q) - v(qb)`), then measures it.
+
+## flip bench: a list of temperatures read as one expression
+- Seen: `compose t values 27 85 -40` gave the points 27 and 45 C.
+- Cause: ngspice reads `85 -40` as the difference 85 - 40.
+- Fix: negative points are written in parentheses: `compose tpts values 27 (-40) 85 (-40) 85`.
+
+## macro bench: time step held at the output step
+- Seen: the macro run took minutes per microsecond even while the clock was stopped.
+- Cause: ngspice limits its step to the print step (0.5 ns) unless a maximum step is given.
+- Fix: the transient gives tmax = 20 ns; the clock, PWL and bridge breakpoints still set the
+  step where the circuit moves, and the output is interpolated on the 0.5 ns grid.
+
+## sense_amp: symmetric SR latch started metastable
+- Seen: alone at every corner, the NAND SR latch's operating point sat on its metastable point
+  (Q = 1.18 V at fs); unequal sizing alone still left tt and sf at 1.98 V, -40 C metastable.
+- Cause: a symmetric latch with no defined start.
+- Fix: isolating inverters, a NOR latch with unequal feedback devices and a Q driver with a high
+  switching threshold place the metastable point where Q is a valid level (within about 40 mV
+  of VDD at the five corners and the crossings tried).
+
+## sense_amp: SR latch on the StrongARM outputs gave 75 mV of offset
+- Seen: the offset staircase bench at tt, no mismatch.
+- Cause: the latch's held state loaded the two StrongARM outputs unequally.
+- Fix: two equal isolating inverters between the StrongARM and the SR latch; nominal offset 0.
+
+## sense_amp: offset sigma of 30 mV at the first sizing
+- Seen: 30 mismatch samples at tt of the offset staircase, half outside +-30 mV.
+- Cause: the kit's mismatch at short L is well above the 3.4 mV um rule (7.0 mV at 2.4/0.25,
+  17.1 mV at 1.0/0.20 in a 40-sample gate-voltage run), and with bitlines near VDD the latch NMOS
+  count about as much as the input pair.
+- Fix, in part: input pair 4.0/0.50, latch NMOS 1.0/0.80, a current-limited tail 0.42/0.50:
+  12.1 mV, against a budget of 10 mV (still open). A weaker tail (0.42/1.0) reached 10.2 mV but
+  gave 1.6 ns from SAE to Q at ss, so it was not kept.
+
+## sense_amp: output stage took most of the sense time at ss
+- Seen: SAE to Q 1.19 ns at ss, 1.62 V, -40 C, of which the output stage took 0.74 ns.
+- Cause: a low-threshold inverter, weak NOR PMOS and a three-inverter buffer.
+- Fix: resized: 0.99 ns at ss, -40 C; at ss, 85 C it is 1.19 ns (budget 1.0 ns, inside the 8 ns
+  access row).
+
+## benches: comparison operators in .control
+- Seen: empty files named `0.9` and `0.9)` in the project root, and a column bench whose
+  checks did nothing.
+- Cause: `>` and `<` in a .control line are output redirections in ngspice.
+- Fix: `gt`, `lt`, `ne` everywhere in .control.
+
+## devices bench: negative PMOS current
+- Cause: the current meter source was wired backwards. Fix: reversed.
+
+## cosim: a 56-bit port stalled the run
+- Seen: d_cosim with Icarus stopped at the first change of the 56-bit output.
+- Cause: ngspice 45's Icarus link keeps each port's value in one 32-bit word.
+- Fix: the d_cosim top puf_seq_cosim_spice splits dout into dout_hi[23:0] and dout_lo[31:0];
+  the bit order on the instance is unchanged.
+
+## cosim: d_cosim adds about 1 ns to every output
+- Fix: `delay=10p` on the d_cosim model.
+
+## logic bench: async reset never fired, CE check always true
+- Cause: a reg initialised at declaration gives no negedge in Icarus; `$isunknown` on one bit
+  misbehaved in Icarus 13.
+- Fix: rst_n driven from X to 0 at 0.5 ns; explicit `!== 0 && !== 1` tests.
+
+## flow: setup slack -0.31 ns at the slow corner
+- Cause: PWR_OK, an asynchronous ramp-done level, went through the state logic into the counter
+  in the same half cycle.
+- Fix: PWR_OK is sampled into a falling-edge flop and acted on one edge later; the schedule did
+  not change.
+
+## macro bench: Icarus co-simulation aborted with a time reversal (open)
+- Seen: the macro bench at tt, fast ramp, both mismatch samples: after 48 CPU-minutes ngspice
+  stopped at 6.96 us, just after the clock resumed and the first reads began, with
+  `Error: time reversal (6.960029e-06->6.960027749e-06) in Icarus Shim VPI!`.
+- Cause: not settled. ngspice went back 1.25 ps in time after the Icarus side had advanced,
+  which the Icarus shim refuses; the step rejections come with the first 50 MHz reads of the
+  whole macro.
+- Fix: none yet. The bench stays out of the sign-off configuration (signoff/pending,
+  macro-bench) until a co-simulation that survives step rejections is shown on a short deck.
+  The same run showed the cost: about 7 us of macro time in 48 CPU-minutes with Sparse 1.3;
+  KLU is 2.5 times faster on the same stretch (169 s against 417 s for 7110 iterations).
+
+## header: no operating point at ss
+- Seen: every node NaN at the ss process, for the header alone with a lumped load, at 27 C and
+  -40 C; tt and ff solved.
+- Cause: the 0.42/20 NMOS (final gate pull-down and the clamp's replica sink) lies in the
+  kit's bin for W 0.42 to 0.55 um by L 8 to 20.2 um, but at ss the kit's geometry shifts make
+  that bin's PSCBE1 negative near L = 20 um (-1.3e7 against 2.2e8 at tt), so the device model
+  divides by zero at Vds = 0 and one NaN spreads to every node.
+- Fix: each stack of two 0.42/20 is four 0.42/10 in series (the same 0.42/40). Every MOS size in
+  cells/ was checked for negative PSCBE1 or PCLM at tt, ss and ff: none. Rule: long 0.42 um NMOS
+  stay at L <= 10 um.
+
+## header: clamp detector on the switch gate
+- Cause: the pfet_01v8 threshold is about 1 V, so a skewed inverter on the gate tripped while
+  the switch still conducted strongly. Fix: a replica finger of the switch against a weak sink
+  enables the clamp once the switch carries less than about 80 uA.
+
+## header: Miller plate pulled below VSS at turn-off
+- Cause: only the weak preset PMOS held the plate while the clamp discharged VDDA.
+- Fix: a 1/0.15 PMOS holds the plate at VDDH while clamping.
+
+## header: false PWR_OK at 56 % of VDDH with a 5 ns step
+- Cause: with a 5 ns maximum step Newton set the ramp-done latch when the array cells resolved.
+- Fix: the ramp and loop benches use a 1 ns maximum step and method=gear (trapezoidal
+  integration made the supply currents alternate sign). A filter on the detector output, so
+  that no single step can set the latch, is not built yet.
+
+## loop bench: voided at ss, slow setting
+- Cause: PWR_OK is rightly still low when the first transient ends, and a crossing measure
+  looking for it found nothing. Fix: the bench reads the PWR_OK level at the 60 % point.
+
+## loop bench: no unity crossing at sf, fast setting (open)
+- Seen: gain -5.3 dB at 1 kHz, and the .op switch current 0.79 of (C_L + C_M) dV/dt.
+- Cause: not confirmed. The array draws 21 uA in the .op (2 uA at tt): without mismatch the
+  operating point may leave the cells at their undecided point, loading VDDA as the resolved
+  cells of the transient do not. To be checked: cell voltages in the .op, then a resolved
+  start by nodeset in the bench, or more loop gain.
