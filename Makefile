@@ -29,7 +29,7 @@ pending:
 	@echo "---- signoff/pending: rows, cells and faults not met or not built yet ----"
 	@cat signoff/pending
 
-# CPU time of each bench run of the last whole sign-off (ngspice's rusage, or the command's own)
+# how long each bench run of the last whole sign-off took (tests/cputime.py)
 cputime:
 	@$(PYTHON) tests/cputime.py build/signoff/subpuf/spec
 

@@ -23,7 +23,8 @@ runs from 1.62 to 1.98 V and from -40 to 85 C.
 
 ## Results
 
-RESULTS-TABLE
+<!-- results -->
+<!-- /results -->
 
 ## Use
 
@@ -32,10 +33,14 @@ the sky130A kit under `$PDK_ROOT`, and `signoff`) and build:
 
     make
 
-Main job: power the macro up at typical (tt, 1.8 V, 27 C, fast ramp, one mismatch sample of the
-fixed seeds) through the sequencer and print its 256-bit ID:
+Main job: power the array up through the header at typical (tt, 1.8 V, 27 C, fast ramp,
+mismatch sample 1 of the fixed seeds, schematic) and print its 256-bit ID, 16 hex words, row 0
+first, bit c = column c (benches/powerup.sp, about 2 minutes):
 
     make id
+
+The same values read out through the sense amplifiers by the sequencer are the macro bench's
+(benches/macro.sp), which is not yet in the sign-off configuration: see signoff/pending.
 
 Tests (what `.ci/run` calls): the unit tests, the whole sign-off `signoff run
 signoff/subpuf.toml`, the pending list and the CPU time of every bench run:
@@ -44,7 +49,8 @@ signoff/subpuf.toml`, the pending list and the CPU time of every bench run:
 
 `signoff` is a tool that this project needs; it is installed on the machine and is the
 project's sign-off. Its last line is its verdict, and only `SIGNOFF PASS` is signed off;
-`SIGNOFF OPEN` means that everything that failed is on the pending list, signoff/pending.
+`SIGNOFF OPEN` means that everything that failed is on the pending list, signoff/pending, and
+is not a sign-off.
 
 ## Layout of the project
 

@@ -43,7 +43,8 @@ nothing is drawn or extracted yet. Each figure names the run that made it.
 
 ## Figures
 
-DATASHEET-TABLE
+<!-- results -->
+<!-- /results -->
 
 ## Known limits of this cut
 
