@@ -95,7 +95,7 @@ xwd  d gclk wen clri bl blb vdd 0 write_driver
 
 .control
 set num_threads=1
-save i(vvsa) v(vdd) v(gclk) v(sae) v(wl3) v(wl12) v(bl) v(blb) v(q)
+save i(vvsa) v(pch_b) v(wen) v(vdd) v(gclk) v(sae) v(wl3) v(wl12) v(bl) v(blb) v(q)
 + v(xc0.q) v(xc1.q) v(xc2.q) v(xc3.q) v(xc4.q) v(xc5.q) v(xc6.q) v(xc7.q)
 + v(xc8.q) v(xc9.q) v(xc10.q) v(xc11.q) v(xc12.q) v(xc13.q) v(xc14.q) v(xc15.q)
 + v(xc3.qb) v(xc12.qb) v(xd0.q) v(xd1.q)
@@ -219,5 +219,7 @@ echo "write_ns = $&wr"
 echo "disturbed = $&disturbed"
 echo "q_start_v = $&q_start"
 echo "sa_current_ua = $&sa_ua"
+* for the datasheet's plot (doc/plots.py)
+wrdata col.txt v(gclk) v(wl3) v(wl12) v(pch_b) v(sae) v(bl) v(blb) v(q) v(xc3.q) v(xc12.q) v(wen)
 .endc
 .end

@@ -137,3 +137,10 @@ Each entry: what failed, where it was seen, the cause, and the fix now in the de
   operating point may leave the cells at their undecided point, loading VDDA as the resolved
   cells of the transient do not. To be checked: cell voltages in the .op, then a resolved
   start by nodeset in the bench, or more loop gain.
+
+## header: VDDA pulled below VSS as the ramp starts (open)
+- Seen: doc/powerup.png (powerup bench, tt, fast ramp): VDDA dips to about -80 mV near 0.5 us,
+  when PWR_EN rises and the clamp lets go, before the ramp lifts it.
+- Cause: not yet studied; the Miller capacitor's plate preset or the switch's gate charge
+  coupling onto VDDA as the clamp releases are the suspects.
+- Fix: none yet; the dip is within a diode drop, so no junction of the array conducts.
