@@ -100,7 +100,7 @@ cq14 q14 0 10f
 cq15 q15 0 10f
 cok pwr_ok 0 10f
 
-.save v(xdut.vdda) v(pwr_ok) v(pwr_en_m) v(strobe) v(clk) v(xdut.wl0) v(xdut.sae) v(xdut.pch_b) v(xdut.bl0) v(xdut.blb0) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(ones0) v(ones1) v(ones2) v(ones3) v(ones4) v(ones5) v(ones6) v(ones7) v(ones8) v(errors0) v(errors1) v(errors2) v(errors3) v(errors4) v(errors5) v(errors6) v(errors7) v(errors8) v(errors9) v(rows_ok0) v(rows_ok1) v(rows_ok2) v(rows_ok3) v(rows_ok4) v(done) v(timeout)
+.save v(xdut.vdda) v(pwr_ok) v(pwr_en_m) v(strobe) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(ones0) v(ones1) v(ones2) v(ones3) v(ones4) v(ones5) v(ones6) v(ones7) v(ones8) v(errors0) v(errors1) v(errors2) v(errors3) v(errors4) v(errors5) v(errors6) v(errors7) v(errors8) v(errors9) v(rows_ok0) v(rows_ok1) v(rows_ok2) v(rows_ok3) v(rows_ok4) v(done) v(timeout)
 .save v(xdut.xarr.xr0c0.q) v(xdut.xarr.xr0c0.qb) v(xdut.xarr.xr0c1.q) v(xdut.xarr.xr0c1.qb) v(xdut.xarr.xr0c2.q) v(xdut.xarr.xr0c2.qb) v(xdut.xarr.xr0c3.q) v(xdut.xarr.xr0c3.qb)
 .save v(xdut.xarr.xr0c4.q) v(xdut.xarr.xr0c4.qb) v(xdut.xarr.xr0c5.q) v(xdut.xarr.xr0c5.qb) v(xdut.xarr.xr0c6.q) v(xdut.xarr.xr0c6.qb) v(xdut.xarr.xr0c7.q) v(xdut.xarr.xr0c7.qb)
 .save v(xdut.xarr.xr0c8.q) v(xdut.xarr.xr0c8.qb) v(xdut.xarr.xr0c9.q) v(xdut.xarr.xr0c9.qb) v(xdut.xarr.xr0c10.q) v(xdut.xarr.xr0c10.qb) v(xdut.xarr.xr0c11.q) v(xdut.xarr.xr0c11.qb)
@@ -207,6 +207,4 @@ foreach s ones0 ones1 ones2 ones3 ones4 ones5 ones6 ones7 ones8 errors0 errors1 
   echo "macro: status $s $&sv"
 end
 wrdata supply.txt v(pwr_ok) v(pwr_en_m)
-* for the datasheet's plots (doc/plots.py): the supply and the first read cycles
-wrdata waves.txt v(xdut.vdda) v(pwr_ok) v(clk) v(xdut.wl0) v(xdut.sae) v(xdut.pch_b) v(xdut.bl0) v(xdut.blb0) v(q0)
 .endc
