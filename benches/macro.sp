@@ -51,7 +51,7 @@ aadc [clk rst_n_a pwr_ok rsel_a q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q1
 * d_cosim takes each vector most significant bit first: din[19] .. din[0], dout[55] .. dout[0]
 aseq [q15_d q14_d q13_d q12_d q11_d q10_d q9_d q8_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d rsel_i ok_d rst_d clk_d]
 + [zero_d timeout_d done_d rows_ok4_d rows_ok3_d rows_ok2_d rows_ok1_d rows_ok0_d errors9_d errors8_d errors7_d errors6_d errors5_d errors4_d errors3_d errors2_d errors1_d errors0_d ones8_d ones7_d ones6_d ones5_d ones4_d ones3_d ones2_d ones1_d ones0_d ph2_d ph1_d ph0_d strobe_d rsel_d d15_d d14_d d13_d d12_d d11_d d10_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d a3_d a2_d a1_d a0_d we_d ce_d clr_d pwr_en_d] seq
-.model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/puf_seq_cosim.vvp"] delay=10p
+.model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/puf_seq_cosim.vvp"] delay=200p
 adac [pwr_en_d clr_d ce_d we_d a0_d a1_d a2_d a3_d d0_d d1_d d2_d d3_d d4_d d5_d d6_d d7_d d8_d d9_d d10_d d11_d d12_d d13_d d14_d d15_d rsel_d strobe_d ph0_d ph1_d ph2_d ones0_d ones1_d ones2_d ones3_d ones4_d ones5_d ones6_d ones7_d ones8_d errors0_d errors1_d errors2_d errors3_d errors4_d errors5_d errors6_d errors7_d errors8_d errors9_d rows_ok0_d rows_ok1_d rows_ok2_d rows_ok3_d rows_ok4_d done_d timeout_d zero_d] [pwr_en_s clr_s ce_s we_s a0_s a1_s a2_s a3_s d0_s d1_s d2_s d3_s d4_s d5_s d6_s d7_s d8_s d9_s d10_s d11_s d12_s d13_s d14_s d15_s rsel_s strobe ph0 ph1 ph2 ones0 ones1 ones2 ones3 ones4 ones5 ones6 ones7 ones8 errors0 errors1 errors2 errors3 errors4 errors5 errors6 errors7 errors8 errors9 rows_ok0 rows_ok1 rows_ok2 rows_ok3 rows_ok4 done timeout zero] dacb
 * sequencer outputs into the macro: 100 ohm each, the macro's own input gates load them
 rpwr_en pwr_en_s pwr_en_m 100

@@ -89,17 +89,25 @@ Each entry: what failed, where it was seen, the cause, and the fix now in the de
 - Fix: PWR_OK is sampled into a falling-edge flop and acted on one edge later; the schedule did
   not change.
 
-## macro bench: Icarus co-simulation aborted with a time reversal (open)
-- Seen: the macro bench at tt, fast ramp, both mismatch samples: after 48 CPU-minutes ngspice
-  stopped at 6.96 us, just after the clock resumed and the first reads began, with
-  `Error: time reversal (6.960029e-06->6.960027749e-06) in Icarus Shim VPI!`.
-- Cause: not settled. ngspice went back 1.25 ps in time after the Icarus side had advanced,
-  which the Icarus shim refuses; the step rejections come with the first 50 MHz reads of the
-  whole macro.
-- Fix: none yet. The bench stays out of the sign-off configuration (signoff/pending,
-  macro-bench) until a co-simulation that survives step rejections is shown on a short deck.
-  The same run showed the cost: about 7 us of macro time in 48 CPU-minutes with Sparse 1.3;
-  KLU is 2.5 times faster on the same stretch (169 s against 417 s for 7110 iterations).
+## macro bench: co-simulation time reversal, and a run that stopped (fix in the deck, not yet shown on a whole run)
+- Seen: the macro bench at tt, fast ramp, both mismatch samples: after 48 CPU-minutes the log
+  ended at 6.96 us, its last line `Error: time reversal (6.960029e-06->6.960027749e-06) in
+  Icarus Shim VPI!`.
+- Cause of the time reversal: when a sequencer output lands more than d_cosim's `delay` (then
+  10 ps) before the end of an accepted step, d_cosim has ngspice redo the step; when ngspice
+  rejects that retry too, Icarus has already run ahead, and d_cosim steps it back (read in
+  ngspice's d_cosim sources, and reproduced on a short deck of the sequencer, its bridges and
+  404 kit MOSFETs: 93 back-ups at clock edges with 10 ps, none with 30 ps, 100 ps, 200 ps or 1 ns;
+  Verilator backs up the same way without saying so). The error does not stop ngspice.
+- Cause of the stop: most likely the kernel's out-of-memory kill: a copy of the macro run was
+  killed at 5.0 us with 3.6 GB resident, and the log ended just as silently. Not proven for the
+  first run.
+- Fix: `delay=200p` on the d_cosim model (benches/macro.sp): no back-up and no error on a KLU
+  slice of the macro to 7.23 us (21240 points, 1031 s), the schedule in clock edges unchanged
+  (PWR_EN first rises at falling edge 22, 540.3 ns). Still to do: a whole macro run, and room for
+  3.6 GB a run (eight at once do not fit the machine's 24 GB).
+- Cost: about 7 us of macro time in 48 CPU-minutes with Sparse 1.3; KLU is 2.5 times faster
+  on the same stretch (169 s against 417 s for 7110 iterations).
 
 ## header: no operating point at ss
 - Seen: every node NaN at the ss process, for the header alone with a lumped load, at 27 C and
