@@ -23,7 +23,9 @@ too short, could not be seen: the first power-up has nothing to clear. The case 
 The macro bench now powers the macro down after the complement's read-back, clears it, powers it
 up again and reads all rows: the sequencer counts every bit of that read-out that differs from
 the first one in ``macro.errors`` (a failed clear returns the written complement, 256 errors), at
-every corner the function rows name.
+every corner the function rows name. The sequencer's bench shows the count on its behavioural
+macro (errors 0, 1 and 256 cases); the transistor macro bench has not completed a run yet, so
+the case stands on the pending list under ``macro-bench``.
 
 3. Noise in node volts against an offset in PMOS delvto
 -------------------------------------------------------
