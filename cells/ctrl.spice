@@ -110,7 +110,7 @@ xlt2 lat latb VDD VSS cg_inv
 xlt3 latb lat clki clkb VDD VSS cg_tinv
 xlt4 latb enl VDD VSS cg_inv
 xgc1 clki enl gclkn VDD VSS cg_nand2
-* GCLK drives 16 data flops in the write drivers and the five here: a strong buffer
+* GCLK drives 16 data latches in the write drivers and the five flops here: a strong buffer
 xgc2 gclkn GCLK VDD VSS cg_inv wn=1.26 wp=2.52
 
 * ---- input flops at the gated clock's rise ----
