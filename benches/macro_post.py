@@ -1,30 +1,27 @@
 #!/usr/bin/env python3
 """Figures of the macro bench, from the lines that benches/macro.sp writes into its log.
 
-The deck echoes, after its transient:
-  macro: cell R C DQ       cell (R, C): V(Q) - V(QB) in volts when row R is read the first time
-  macro: read R C V        sense output Q<C> in volts at that read's sample
-  macro: status NAME V     a status output of the sequencer wrapper, in volts (bits by name)
-  macro: level NAME V      an analog level (vdd, vdda minimum during reads)
-and writes supply.txt (time, V(PWR_OK), time, V(PWR_EN)) with wrdata.
+  macro: cell R C DQ             V(Q) - V(QB) of cell (R, C) at its read-out sample, volts
+  macro: read R C V              sense output Q<C> at that sample, volts
+  macro: status NAME V           a sequencer output at the end (bits by name), volts
+  macro: after_complement NAME V the same, once COMPLEMENT has ended
+  macro: level NAME V            vdd, vdda_min_read, node_min, node_max
+and supply.txt (time, V(PWR_OK), time, V(PWR_EN)) from wrdata.
 
-Printed figures (name = number):
-  errors           bits read wrong: first read-out against the cells' own states, plus the
-                   sequencer's count of re-read, read-back and second power-up mismatches,
-                   plus the difference between its ones count and the read-out's
-  rows_complemented  rows whose read-back is exactly the complement written (sequencer)
-  ones_pct         ones among the 256 values of the first read-out
-  pwrok_edges      edges of PWR_OK while PWR_EN is high (one a power-up is right)
-  vdda_min_read_v  lowest VDDA during the reads
-A missing or garbled line is an error: the script exits non-zero and prints nothing.
+A missing or garbled line, a saved node beyond a diode outside the rails, or PWR_OK that does
+not rise exactly once fails the run: the script exits non-zero.
 """
 import math
 import pathlib
 import sys
 
+from powerup_post import ident
+
 ROWS = COLS = 16
-BITS = {"ones": 9, "errors": 10, "rows_ok": 5}
+BITS = {"ones": 9, "errors": 10, "rows_ok": 5, "ph": 3}
 FLAGS = ("done", "timeout")
+DIODE_V = 0.6
+DONE_PHASE = 7
 
 
 class BadLog(Exception):
@@ -32,8 +29,8 @@ class BadLog(Exception):
 
 
 def parse(lines):
-    """{'cell': {(r, c): dq}, 'read': {(r, c): v}, 'status': {name: v}, 'level': {name: v}}."""
-    found = {"cell": {}, "read": {}, "status": {}, "level": {}}
+    """{'cell': {(r, c): dq}, 'read': {(r, c): v}, 'status', 'after_complement', 'level': {name: v}}."""
+    found = {"cell": {}, "read": {}, "status": {}, "after_complement": {}, "level": {}}
     for line in lines:
         if not line.startswith("macro:"):
             continue
@@ -42,7 +39,7 @@ def parse(lines):
             kind = words[0]
             if kind in ("cell", "read") and len(words) == 4:
                 key, value = (int(words[1]), int(words[2])), float(words[3])
-            elif kind in ("status", "level") and len(words) == 3:
+            elif kind in ("status", "after_complement", "level") and len(words) == 3:
                 key, value = words[1], float(words[2])
             else:
                 raise ValueError
@@ -91,33 +88,49 @@ def edges(times, values, enable_times, enable_values, threshold):
 
 
 def figures(found, supply):
-    vdd = found["level"].get("vdd")
+    levels = found["level"]
+    vdd = levels.get("vdd")
     if vdd is None or not 1.0 < vdd < 2.5:
         raise BadLog("level vdd missing or out of range")
-    if "vdda_min_read" not in found["level"]:
-        raise BadLog("level vdda_min_read missing")
+    for name in ("vdda_min_read", "node_min", "node_max"):
+        if name not in levels:
+            raise BadLog(f"level {name} missing")
+    if levels["node_min"] < -DIODE_V or levels["node_max"] > vdd + DIODE_V:
+        raise BadLog(f"a saved node left the rails: {levels['node_min']} to {levels['node_max']} V")
+    pwrok_edges = edges(*supply, vdd / 2)
+    if pwrok_edges != 1:
+        raise BadLog(f"PWR_OK changed {pwrok_edges} times while PWR_EN was high (one rise expected)")
     status = found["status"]
     for flag in FLAGS:
         if flag not in status:
             raise BadLog(f"status {flag} missing")
+
+    # read-out against the cells' own states, and the sequencer's count of it
     cells = {key: int(dq > 0) for key, dq in found["cell"].items()}
     reads = {key: int(v > vdd / 2) for key, v in found["read"].items()}
-    wrong_first = sum(cells[key] != reads[key] for key in cells)
     ones = sum(reads.values())
-    seq_ones, seq_errors, rows_ok = (word(status, name, vdd) for name in ("ones", "errors", "rows_ok"))
-    done, timeout = (status[flag] > vdd / 2 for flag in FLAGS)
-    errors = wrong_first + seq_errors + abs(seq_ones - ones)
-    if not done or timeout:
-        errors += ROWS * COLS  # the program never finished: nothing after the first read counts
+    seq_ones, seq_errors, rows_ok, phase = (word(status, name, vdd) for name in ("ones", "errors", "rows_ok", "ph"))
+    readout_errors = sum(cells[key] != reads[key] for key in cells) + abs(seq_ones - ones)
+
+    # sequencer errors split by phase: re-reads in COMPLEMENT, then READ_BACK
+    reread_errors = word(found["after_complement"], "errors", vdd)
+    if reread_errors > seq_errors:
+        raise BadLog(f"errors fell from {reread_errors} to {seq_errors}")
+    finished = status["done"] > vdd / 2 and phase == DONE_PHASE and status["timeout"] < vdd / 2
+    errors = readout_errors + seq_errors + (0 if finished else ROWS * COLS)
     return {
         "errors": errors,
-        "first_readout_errors": wrong_first,
-        "sequencer_errors": seq_errors,
-        "sequencer_ones": seq_ones,
-        "rows_complemented": rows_ok if done else 0,
+        "readout_errors": readout_errors,
+        "reread_errors": reread_errors,
+        "readback_errors": seq_errors - reread_errors,
+        "unfinished": int(not finished),
+        "rows_complemented": rows_ok if finished else 0,
         "ones_pct": 100.0 * ones / (ROWS * COLS),
-        "pwrok_edges": edges(*supply, vdd / 2),
-        "vdda_min_read_v": found["level"]["vdda_min_read"],
+        "sequencer_ones": seq_ones,
+        "pwrok_edges": pwrok_edges,
+        "vdda_min_read_v": levels["vdda_min_read"],
+        "node_min_v": levels["node_min"],
+        "node_max_v": levels["node_max"],
     }
 
 
@@ -138,8 +151,9 @@ def read_supply(path):
 
 
 def fingerprint(found):
-    """The ID: the first read-out, a row of 16 bits a hex word, row 0 first, bit c = column c."""
-    return ["%04x" % sum(int(found["read"][(r, c)] > found["level"]["vdd"] / 2) << c for c in range(COLS)) for r in range(ROWS)]
+    """The ID from the read-out: 16 hex words, row 0 first, bit c = column c."""
+    half = found["level"]["vdd"] / 2
+    return ident({key: v - half for key, v in found["read"].items()})
 
 
 def show_id(folder):

@@ -1,39 +1,225 @@
-Cases of the second plan review
-===============================
+Design review
+=============
 
-The second review of the plan named three cases, found by reading. Each was checked against the
-design as it now stands; the shortest run or reading that shows it is named.
+Each finding against the plan (R1 to R14), the three later cases (C1 to C3) and the findings
+against the first circuit (L1 to L19), with its failing case, its severity, the fix or the
+reason for none, and the test or run that covers it. "Open" items stand in signoff/pending.
+Architecture changes get one reader's review before they are built; those reviews are the last
+section.
 
-1. Flip probability of a cell that reliably flips
--------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 8 26 6 30 30
 
-The plan's formula ``p = Phi(-|b| / sigma_n)`` can never exceed 0.5 and falls as a cell drifts
-further past zero, so a cell enrolled as 1 whose offset turns negative at another supply and
-temperature point would count as stable. The case holds for the plan. The model takes each
-cell's enrolled value at 1.8 V, 27 C as ``s = +1`` or ``-1`` and uses
-``p = Phi(-s * b(V, T) / sigma_n)`` at every point; this rule is written into the model's
-description (the model is not built yet, so the case stands on the pending list under
-``model-flip-sign``).
+   * - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run, status
+   * - R1 wl-precharge-race
+     - reads and writes at 50 MHz, ff, far end of WL: equalize before WL falls undoes a read
+     - high
+     - self-timed WL pulse ending after SAE or the write time; precharge only after the far-end
+       replica WL is low; inputs captured at CLK rise
+     - macro bench: every row read again before its complement (reread_errors), function rows;
+       column bench at every corner (column_reads, met)
+   * - R2 delvto-overwrite
+     - a trim or aging step at ss, ff, sf, fs replaces the kit's corner shift
+     - high
+     - read each device's delvto and write back base plus step
+     - tests/test_delvto.py (met)
+   * - R3 model-feed
+     - agreement at tt predicted from redrawn mismatch
+     - high
+     - the agreement bench prints the scored run's own delvto values
+     - open: model not built
+   * - R4 vdda-droop-pwrok
+     - continuous reads after the ramp: VDDA droop chatters a 90 % detector
+     - high
+     - ramp-done latch cleared only by PWR_EN = 0; VDDA decoupling
+     - ramp bench (pwrok_edges, vdda_droop_mv); macro bench fails unless PWR_OK rises once
+       (pwrok_edges) and prints vdda_min_read_v
+   * - R5 header-pm-at-dc
+     - the Miller loop has no DC point: .op finds the switch in triode
+     - high
+     - loop bench imposes mid-ramp levels from the ramp transient and breaks the loop with a
+       Tian probe
+     - header_stability row; open at sf and tt slow (L4)
+   * - R6 clr-pwren-crowbar
+     - CLR and PWR_EN high together: 512 PMOS into grounded bitlines
+     - high
+     - CLR interlocked with PWR_EN in ctrl; logic resets to PWR_EN = CLR = CE = 0
+     - logic_reset and logic_bench rows (met); abort bench with a peak-current bound open
+   * - R7 miller-kick-mode-change
+     - ramp-done and turn-off kick VDDA through C_M
+     - medium
+     - C_M off the gate when not ramping, slow final pull-down, break before make
+     - ramp bench (vdda_dip_mv, vdda_peak_mv, pwrok_edges)
+   * - R8 model-range-one-point
+     - model rows judged at one supply and temperature
+     - high
+     - the model bench simulates five supply and temperature points
+     - open: model not built
+   * - R9 noise-latched-op
+     - .noise of a latched cell reads 10x low
+     - medium
+     - .noise at the cell's trim point, checked against sqrt(kT/C)
+     - open: model not built
+   * - R10 ci-time
+     - 520 CPU-min of runs, a macro run past the run time-out
+     - high
+     - clock stopped through the ramp; budgets per bench
+     - CI prints each run's CPU time against the budget; see L1 and L11
+   * - R11 ramp-spread
+     - slow setting reads 10.7 us at ss
+     - high
+     - typical targets fast 1.8 us, slow 5.0 us
+     - ramp_time row at every corner and setting (met)
+   * - R12 imbalance-budget
+     - three 1 mV items fill the 3 mV limit at sf hot
+     - medium
+     - 0.7 mV per item, Q/QB capacitance within 1.6 %, dummy ring
+     - open: imbalance search not run, array not drawn
+   * - R13 sigma-noise-widening
+     - minimum pull-ups give sigma_b of 35 mV and too many unstable cells
+     - medium
+     - pull-ups 0.42/0.20 for sigma_b of 28 to 32 mV
+     - estimate in cells/bitcell.spice; open: enroll bench and model
+   * - R14 sf-fs-labels
+     - the "sf" section gives fast NMOS and slow PMOS
+     - high
+     - the lock puts fs at 1.62 V, -40 C and sf at 1.98 V, 85 C
+     - devices bench at every corner (device_idsat_n, device_idsat_p)
+   * - C1 flip-sign
+     - p = Phi(-abs(b)/sigma_n) never counts a cell whose offset changes sign
+     - high
+     - p = Phi(-s b(V,T)/sigma_n) against the enrolled value s
+     - open: model not built (model-flip-sign)
+   * - C2 clear-unseen
+     - a clear that fails passes every row when the array starts empty
+     - high
+     - a written pattern, CLR, power-up, every cell back to its own value (L9)
+     - open: clear bench (clear-bench)
+   * - C3 noise-units
+     - node noise divided into a delvto offset uses half the margin
+     - medium
+     - node noise referred to delvto by the cell's own dV(Q-QB)/d(delvto)
+     - open: model not built (model-noise-units)
+   * - L1 macro-cost
+     - 48 CPU-min and 3 GB a macro run; 20 runs exceed CI's limit
+     - high
+     - one power-up a run, clock stopped at its source through the ramp, memory-sized
+       parallel runs; the parse of the kit's MOSFETs alone is about 4 CPU-min a run
+     - CI prints each run's CPU time; function_tt in CI
+   * - L2 pwrok-fragile
+     - PWR_OK set at 56 % of VDDH with a 5 ns step
+     - high
+     - current-integrating set filter with a hold of 100 ns or more, keeper on the latch
+     - ramp bench: 1 ns against a larger step, glitch case at every corner
+   * - L3 vdda-below-vss
+     - VDDA dips to -80 mV as the ramp starts
+     - medium
+     - open: the plate preset as proposed gives an uncontrolled jump instead (review below)
+     - ramp bench prints the VDDA minimum after PWR_EN rises
+   * - L4 loop-op-undecided
+     - .op leaves cells metastable: no unity crossing at sf
+     - high
+     - open: the .op is to hold each cell as the transient has it
+     - header_stability at all ten runs
+   * - L5 ramp-controlled
+     - at sf the ramp may be set by the switch, not I_r/C_M
+     - medium
+     - open: slope ratio printed by the ramp bench
+     - ramp bench at every corner
+   * - L6 header-bench-cost
+     - 82 and 49 CPU-min for ten ramp and ten loop runs at 1 ns
+     - medium
+     - larger maximum step once the set filter exists
+     - CI's CPU lines
+   * - L7 enroll-cost
+     - enroll.sp takes the 2 ns print step over 21 power-ups
+     - medium
+     - open: maximum step from the circuit, clock-free array
+     - enroll rows in CI
+   * - L8 two-review-tables
+     - doc/review.md and this file both tracked findings
+     - low
+     - one table, this file
+     - this file
+   * - L9 clear-in-macro
+     - the macro powered up twice to show the clear
+     - medium
+     - one power-up a macro run; the clear in its own short bench
+     - macro bench (one PWR_OK rise); open: clear bench
+   * - L10 generated-decks
+     - 1,131 generated lines of PWL, repeated probe lists
+     - low
+     - decks a page each; the macro's probes are two loops
+     - open for current.sp, access.sp, leak.sp
+   * - L11 macro-budget
+     - 190 to 280 steps a clocked cycle, 25 a stopped cycle
+     - high
+     - clock stopped at its source (two pulse sources with a pulse count); CPU measured
+     - CI prints each run's CPU time
+   * - L12 memory-sizing
+     - runs killed at 3.6 GB when eight run at once
+     - high
+     - ``signoff run -j`` sized to the largest peak with a margin of one run
+     - CI prints each run's peak memory
+   * - L13 filter-vs-step
+     - an RC filter of tens of ns does not stop a set from one bad step
+     - high
+     - the filter integrates a bounded current; its node is reset while PWR_EN = 0
+     - ramp bench fails on a set with the filter node above threshold
+   * - L14 preset-the-plate
+     - a gate preset leaves most of the dip
+     - medium
+     - open (see L3)
+     - ramp bench
+   * - L15 imbalance-one-cell
+     - a one-transient ladder puts rungs on different cells
+     - medium
+     - open: two bracketing runs a orientation on the named cell
+     - imbalance rows
+   * - L16 flips-cold
+     - flips 25.0 and 25.8 % at tt fast, all at -40 C
+     - high
+     - see doc/failures.md (flip at cold)
+     - flips row at tt, both settings, two samples
+   * - L17 first-runs
+     - imbalance, enroll never ran
+     - high
+     - each bench runs whole at tt before it joins the configuration
+     - open for flip, imbalance, enroll, access, current, leak
+   * - L18 file-openings
+     - files open with port lists and derivations
+     - low
+     - each file rewritten to the Style as it is touched
+     - benches/macro.sp, rtl/puf_seq_cosim.sv rewritten
+   * - L19 macro-bench-void
+     - interpolated output corrupt; strobe rises miscounted; 13 cells differ after the clear
+     - high
+     - no interpolated output; reads found by the clock's edges; errors split by phase; the
+       run fails on a node beyond a diode outside the rails or more than one PWR_OK edge;
+       one thread; the history after the clear is left to the clear bench
+     - function_tt; open: clear bench
 
-2. A clear that fails passes every row
---------------------------------------
+Reviews of architecture changes
+-------------------------------
 
-With the array's cells discharged at the start, a clear that never raises the wordlines, or is
-too short, could not be seen: the first power-up has nothing to clear. The case held for the plan.
-The macro bench now powers the macro down after the complement's read-back, clears it, powers it
-up again and reads all rows: the sequencer counts every bit of that read-out that differs from
-the first one in ``macro.errors`` (a failed clear returns the written complement, 256 errors), at
-every corner the function rows name. The sequencer's bench shows the count on its behavioural
-macro (errors 0, 1 and 256 cases); the transistor macro bench has not completed a run yet, so
-the case stands on the pending list under ``macro-bench``.
-
-3. Noise in node volts against an offset in PMOS delvto
--------------------------------------------------------
-
-The offset ``b`` is in mV of equivalent PMOS delvto, while ``.noise`` gives node volts; near
-balance a delvto shift ``d`` moves the node difference by about ``d * gm_p / (gm_p + gm_n - gds)``,
-about half of ``d``. Dividing one by the other uses about half the margin that is needed. The case
-holds for the plan. The model refers the node noise to PMOS delvto by dividing the differential
-node noise by the simulated change of node difference per mV of delvto at the same operating
-point, after checking it against ``sqrt(kT/C)``. The rule is in the model's description; the
-model is not built yet, and the case stands on the pending list under ``model-noise-units``.
+Header, ramp-done set filter and plate preset. The proposal added a current-integrating filter
+between the detector and the ramp-done latch (node F held at VDD while DET or PWR_EN is low,
+discharged by 0.5 I_ref while DET is high, into a Schmitt trigger), and a replica-diode preset
+of the Miller plate while PWR_EN is low. One reader worked it on a scratch copy with a lumped
+load and no array cells, at 1 ns steps. Filter: hold 203 ns at ff and 307 to 314 ns at ss, -40 C;
+a 0.3 V, 20 ns step on VDDA at 85 % of the ramp left F at 1.82 V and PWR_OK low. Findings: the
+latch can still be flipped by the solver while both inputs are low (fix: a keeper on the reset
+side, and the ramp bench fails on a set without the filter output), and the set input must be
+1 only below the Schmitt's low threshold. Plate preset: during the ramp M sits 0.23 to 0.39 V
+above G, because the transmission gate does not conduct between about 0.8 and 1.1 V at ss,
+-40 C, so the replica diode presets the wrong level. VDDA then jumps from 14 to 380 mV in 75 ns
+at ss slow (15 times the ramp rate) and the switch draws 449 uA at ff, and t1090 moves by -14 to
+-18 %. Short PWR_EN low pulses of 60 ns restart a ramp from an unsettled state (459 uA peak at
+ss, 828 uA at ff). Outcome: the filter is built with both fixes; the plate preset is not built,
+and L3 and L14 stay open. The abort bench is to include a 60 ns PWR_EN low pulse at ss and ff
+with the peak VDDH current printed.

@@ -1,43 +1,23 @@
 `timescale 1ns/1ps
-// puf_seq_cosim: puf_seq with one fixed program, for ngspice d_cosim (simulation="ivlng").
+// puf_seq_cosim: puf_seq with a fixed program, for ngspice d_cosim
 //
-// One input vector and one output vector:
+// Port map (one input and one output vector):
 //   din  [0] CLK  [1] RST_N  [2] PWR_OK  [3] RSEL request  [19:4] Q[15:0]
-//   dout [0] PWR_EN  [1] CLR  [2] CE  [3] WE  [7:4] ADDR[3:0]  [23:8] D[15:0]
-//        [24] RSEL to the macro (taken from din[3] when each POWER_UP starts)
-//        [25] strobe: one cycle from each falling edge at which a read's Q is sampled
-//        [28:26] phase: 0 reset/idle, 1 POWER_UP, 2 READ_ALL, 3 COMPLEMENT, 4 READ_BACK,
-//                5 second POWER_UP, 6 second READ_ALL, 7 done
-//        [37:29] ones[8:0] of the first READ_ALL (the sequencer's own counter)
-//        [47:38] errors[9:0]  [52:48] rows_ok[4:0]  [53] done  [54] timeout seen  [55] 0
+//   dout [0] PWR_EN  [1] CLR  [2] CE  [3] WE  [7:4] ADDR  [23:8] D  [24] RSEL
+//        [25] strobe  [28:26] phase  [37:29] ones  [47:38] errors  [52:48] rows_ok
+//        [53] done  [54] timeout seen  [55] 0
+// Phases: 0 reset, 1 POWER_UP, 2 READ_ALL, 3 COMPLEMENT, 4 READ_BACK, 7 done.
 //
-// Program after RST_N: POWER_UP, READ_ALL, COMPLEMENT, READ_BACK, POWER_UP, READ_ALL, done.
-// errors counts
-//   - bits of each row read in COMPLEMENT that differ from the first read-out (R1: a re-read
-//     that does not match means a read or the precharge disturbed the cell),
-//   - bits of READ_BACK that differ from the complement written (the complement of the row
-//     as read in COMPLEMENT, which is what puf_seq writes back),
-//   - bits of the second READ_ALL that differ from the first read-out (a failed clear brings
-//     back the written complement: 256 errors).
-// A row missing from an earlier read-out counts 16 errors where it is needed.
-// rows_ok counts rows whose read-back equals the complement written, exactly.
-// errors saturates at 1023. A PWR_OK time-out (1024 samples, acted on at the next edge) or a PWR_OK that was never low
-// while the header was off sets timeout seen (dout[54]) and ends the program at once
-// (phase 7, done = 1), so rows_ok stays below 16; the bench must judge dout[54] too.
+// Schedule in falling edges, for a bench that stops CLK through the ramp. From reset, cycle 1
+// is the first rising edge with RST_N high; CLR is high at falling edges 5 to 21 and PWR_EN
+// rises at 22. After the clock resumes (cycle 1 = first rising edge, PWR_OK high by then),
+// READ_ALL drives rows at edges 5 to 20 and samples them at 6 to 21, COMPLEMENT reads row r at
+// 22 + 2r (sampled at 23 + 2r) and writes it at 23 + 2r, READ_BACK samples at 56 to 71, and
+// done rises at 72.
 //
-// Schedule, in falling edges; cycle n = the n-th rising edge and the falling edge after it.
-//   (a) From reset: cycle 1 is the first rising edge after RST_N goes high. POWER_UP is taken
-//       at falling edge 1, CLR = 1 from falling edge 5 to 21, and PWR_EN first rises at
-//       falling edge 22.
-//   (b) The bench holds CLK low from just after each PWR_EN rise until a fixed time past the
-//       slowest ramp. With PWR_OK high when the clock resumes, cycle 1 is the first rising
-//       edge after the stop, and its falling edge samples PWR_OK. READ_ALL runs at falling
-//       edges 5..21 (Q sampled at 6..21), COMPLEMENT at 22..54, READ_BACK at 55..71, the second
-//       POWER_UP is taken at 72 (PWR_EN falls), CLR = 1 from 76 to 92, and the second PWR_EN
-//       rise comes at falling edge 93 after the first resume.
-//   (c) After the second resume: READ_ALL at falling edges 5..21, and done (phase 7, with the
-//       final errors) at falling edge 22.
-// With a free-running clock the wait for PWR_OK lasts as many cycles as the ramp does.
+// errors counts the bits of each COMPLEMENT re-read that differ from the first read-out, and
+// the bits of READ_BACK that differ from the complement written; a row missing from an earlier
+// read counts 16. It saturates at 1023. A time-out or a stale PWR_OK ends the program at once.
 
 module puf_seq_cosim (
   input  [19:0] din,
@@ -79,11 +59,11 @@ module puf_seq_cosim (
 
   // ---- the program: the next command is issued at the first falling edge with ready ----
   assign fault      = timeout | stale;
-  assign next_phase = fault ? 3'd7 : phase + 3'd1;
+  assign next_phase = (fault || phase == 3'd4) ? 3'd7 : phase + 3'd1;
   always_comb begin
     case (next_phase)
-      3'd1, 3'd5: cmd = CMD_POWER_UP;
-      3'd2, 3'd6: cmd = CMD_READ_ALL;
+      3'd1:       cmd = CMD_POWER_UP;
+      3'd2:       cmd = CMD_READ_ALL;
       3'd3:       cmd = CMD_COMPLEMENT;
       3'd4:       cmd = CMD_READ_BACK;
       default:    cmd = 3'd0;
@@ -118,7 +98,7 @@ module puf_seq_cosim (
   logic [4:0] bad;
   always_comb begin
     case (phase)
-      3'd3, 3'd6: bad = first_ok[rd_row] ? popcount16(rd_data ^ first[rd_row]) : 5'd16;
+      3'd3:       bad = first_ok[rd_row] ? popcount16(rd_data ^ first[rd_row]) : 5'd16;
       3'd4:       bad = comp_ok[rd_row]  ? popcount16(rd_data ^ comp[rd_row])  : 5'd16;
       default:    bad = 5'd0;
     endcase

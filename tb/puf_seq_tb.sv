@@ -208,16 +208,16 @@ module puf_seq_tb;
     check(dout[28:26] == 3'd7, {tag, ": phase 7"});
     check(dout[2:0] == 3'b000 || (dout[0] && !exp_tmo), {tag, ": idle at the end"});
     if (!exp_tmo) begin
-      check(dout[37:29] == PUV_ONES || exp_err == 256,
+      check(dout[37:29] == PUV_ONES,
             $sformatf("%s: ones = %0d (expected %0d)", tag, dout[37:29], PUV_ONES));
-      check(n_strobe2 == 64, $sformatf("%s: 64 strobes (%0d)", tag, n_strobe2));
-      ph_ok = (n_ph == 7);
-      for (int i = 0; i < 7 && i < n_ph; i++) ph_ok &= (phases[i] == i + 1);
-      check(ph_ok, {tag, ": phases 1..7 in order"});
+      check(n_strobe2 == 48, $sformatf("%s: 48 strobes (%0d)", tag, n_strobe2));
+      ph_ok = (n_ph == 5) && (phases[4] == 7);
+      for (int i = 0; i < 4 && i < n_ph; i++) ph_ok &= (phases[i] == i + 1);
+      check(ph_ok, {tag, ": phases 1, 2, 3, 4, 7 in order"});
+      check(n_en2 == 1, $sformatf("%s: one PWR_EN rise (%0d)", tag, n_en2));
       if (stopped) begin
-        check(c_en_rise[0] == 22, $sformatf("%s: (a) first PWR_EN rise at falling edge %0d", tag, c_en_rise[0]));
-        check(c_en_rise[1] == 93, $sformatf("%s: (b) second PWR_EN rise %0d edges after resume", tag, c_en_rise[1]));
-        check(c_done == 22, $sformatf("%s: (c) done %0d edges after the second resume", tag, c_done));
+        check(c_en_rise[0] == 22, $sformatf("%s: PWR_EN rise at falling edge %0d", tag, c_en_rise[0]));
+        check(c_done == 72, $sformatf("%s: done %0d edges after the resume", tag, c_done));
       end
     end
   endtask
@@ -332,9 +332,6 @@ module puf_seq_tb;
     m2.stuck_en = 1; m2.stuck_row = 5; m2.stuck_col = 3;
     cosim_run("cosim, one stuck cell", 1, 1, 15, 0);
     m2.stuck_en = 0;
-    m2.clr_dead = 1;
-    cosim_run("cosim, clear without effect", 1, 256, 16, 0);
-    m2.clr_dead = 0;
     rsel_req = 0;
     cosim_run("cosim, free clock", 0, 0, 16, 0);
     m2.no_pwr_ok = 1;

@@ -10,18 +10,24 @@ import macro_post as mp  # noqa: E402
 VDD = 1.8
 
 
-def log(cells, reads, ones=None, errors=0, rows_ok=16, done=1, timeout=0, vdda_min=1.78):
+def bits(kind, name, value):
+    return [f"macro: {kind} {name}{bit} {VDD if value >> bit & 1 else 0.0}" for bit in range(mp.BITS[name])]
+
+
+def log(cells, reads, ones=None, errors=0, reread=0, rows_ok=16, done=1, timeout=0, phase=7,
+        vdda_min=1.78, node_min=-0.05, node_max=1.85):
     lines = ["some ngspice text", "x = 1"]
     for (r, c), dq in cells.items():
         lines.append(f"macro: cell {r} {c} {dq}")
     for (r, c), v in reads.items():
         lines.append(f"macro: read {r} {c} {v}")
     ones = sum(v > VDD / 2 for v in reads.values()) if ones is None else ones
-    for name, value in (("ones", ones), ("errors", errors), ("rows_ok", rows_ok)):
-        for bit in range(mp.BITS[name]):
-            lines.append(f"macro: status {name}{bit} {VDD if value >> bit & 1 else 0.0}")
+    for name, value in (("ones", ones), ("errors", errors), ("rows_ok", rows_ok), ("ph", phase)):
+        lines += bits("status", name, value)
+    lines += bits("after_complement", "errors", reread)
     lines += [f"macro: status done {VDD * done}", f"macro: status timeout {VDD * timeout}",
-              f"macro: level vdd {VDD}", f"macro: level vdda_min_read {vdda_min}"]
+              f"macro: level vdd {VDD}", f"macro: level vdda_min_read {vdda_min}",
+              f"macro: level node_min {node_min}", f"macro: level node_max {node_max}"]
     return lines
 
 
@@ -53,7 +59,7 @@ def test_a_wrong_read_counts_once_and_moves_the_sequencer_count_check():
     reads[(0, 0)] = 0.0  # cell holds 1, read as 0
     result = mp.figures(mp.parse(log(cells, reads, ones=sum(v > 0 for v in cells.values()))), SUPPLY)
     # one wrong bit, and the sequencer's ones count (from the cells) exceeds the read-out's by one
-    assert result["first_readout_errors"] == 1
+    assert result["readout_errors"] == 2
     assert result["errors"] == 2
 
 
@@ -61,14 +67,41 @@ def test_sign_of_the_cell_difference_matters():
     cells, reads = pattern(16)
     flipped = {key: -dq for key, dq in cells.items()}
     result = mp.figures(mp.parse(log(flipped, reads)), SUPPLY)
-    assert result["first_readout_errors"] == 256
+    assert result["readout_errors"] == 256
 
 
-def test_sequencer_errors_and_unfinished_program():
+def test_sequencer_errors_split_by_phase_and_unfinished_program():
     cells, reads = pattern(16)
-    assert mp.figures(mp.parse(log(cells, reads, errors=5)), SUPPLY)["errors"] == 5
-    unfinished = mp.figures(mp.parse(log(cells, reads, done=0, rows_ok=3)), SUPPLY)
+    result = mp.figures(mp.parse(log(cells, reads, errors=5, reread=3)), SUPPLY)
+    assert (result["errors"], result["reread_errors"], result["readback_errors"]) == (5, 3, 2)
+    with pytest.raises(mp.BadLog):
+        mp.figures(mp.parse(log(cells, reads, errors=2, reread=3)), SUPPLY)
+    unfinished = mp.figures(mp.parse(log(cells, reads, done=0, rows_ok=3, phase=4)), SUPPLY)
     assert unfinished["errors"] >= 256 and unfinished["rows_complemented"] == 0
+    wrong_phase = mp.figures(mp.parse(log(cells, reads, phase=3)), SUPPLY)
+    assert wrong_phase["unfinished"] == 1 and wrong_phase["errors"] >= 256
+    timed_out = mp.figures(mp.parse(log(cells, reads, timeout=1)), SUPPLY)
+    assert timed_out["rows_complemented"] == 0
+
+
+def test_nodes_beyond_a_diode_fail_the_run():
+    cells, reads = pattern(16)
+    assert mp.figures(mp.parse(log(cells, reads, node_min=-0.55, node_max=2.35)), SUPPLY)["errors"] == 0
+    with pytest.raises(mp.BadLog):
+        mp.figures(mp.parse(log(cells, reads, node_min=-0.7)), SUPPLY)
+    with pytest.raises(mp.BadLog):
+        mp.figures(mp.parse(log(cells, reads, node_max=VDD + 0.7)), SUPPLY)
+
+
+def test_pwrok_must_rise_once():
+    cells, reads = pattern(16)
+    found = mp.parse(log(cells, reads))
+    times = [0, 1, 2, 3, 4, 5]
+    en = [0, 1.8, 1.8, 1.8, 1.8, 1.8]
+    with pytest.raises(mp.BadLog):
+        mp.figures(found, (times, [0, 0, 1.8, 0, 1.8, 1.8], times, en))
+    with pytest.raises(mp.BadLog):
+        mp.figures(found, (times, [0] * 6, times, en))
 
 
 def test_status_word_bit_order():

@@ -6,8 +6,8 @@
 *   PWR_EN first rises at falling edge 22: cycle 1 rises at 50 ns, so at 480 ns, + 0.1 ns of CLK
 *   edge to mid-supply, 10 ps adc, 10 ps d_cosim delay, 0.1 ns dac edge to mid-supply
 *   ones = 16 x 8 = 128; the COMPLEMENT re-reads match the first read-out (0 errors);
-*   READ_BACK returns Q again, not its complement (256 errors, rows_ok = 0); the second
-*   READ_ALL matches the first (0): errors = 256, rows_ok = 0, done = 1, timeout = 0, phase 7.
+*   READ_BACK returns Q again, not its complement: errors = 256, rows_ok = 0, done = 1,
+*   timeout = 0, phase 7.
 * d_cosim node order is most significant bit first: [din19 .. din0], [dout55 .. dout0].
 * Bridges are ideal, fine in this logic bench: no macro is attached.
 .param vdd=1.8
