@@ -6,6 +6,11 @@ SHELL := /bin/bash
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
+# Size parallel runs by memory: the macro run peaks at about 3.7 GB (tests/cputime.py prints
+# every run's peak), so as many runs as fit in this machine's memory, less one of margin.
+RUN_PEAK_MB ?= 3700
+JOBS ?= $(shell awk -v peak=$(RUN_PEAK_MB) '/^MemTotal/ {n = int($$2 / 1024 / peak) - 1; print (n < 1 ? 1 : n)}' /proc/meminfo)
+
 .PHONY: all build generated test unit signoff pending id clean
 all: build
 
@@ -23,20 +28,21 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
-	signoff run signoff/subpuf.toml
+	signoff run -j $(JOBS) signoff/subpuf.toml
 
 pending:
 	@echo "---- signoff/pending: rows, cells and faults not met or not built yet ----"
 	@cat signoff/pending
 
-# how long each bench run of the last whole sign-off took (tests/cputime.py)
+# CPU time and peak memory of each run of the last whole sign-off, against the budget
 cputime:
 	@$(PYTHON) tests/cputime.py build/signoff/subpuf/spec
 
 # the whole sign-off; the pending list and the CPU times are printed whatever its verdict
 test: build unit
-	@rc=0; signoff run signoff/subpuf.toml || rc=$$?; \
-	$(MAKE) -s pending cputime; exit $$rc
+	@echo "signoff run -j $(JOBS): parallel runs sized by memory"
+	@rc=0; signoff run -j $(JOBS) signoff/subpuf.toml || rc=$$?; \
+	$(MAKE) -s pending; $(MAKE) -s cputime || rc=1; exit $$rc
 
 # the cells' power-up values of mismatch sample 1 (of the fixed seeds) through the header
 id: build

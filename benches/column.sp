@@ -221,5 +221,7 @@ echo "q_start_v = $&q_start"
 echo "sa_current_ua = $&sa_ua"
 * for the datasheet's plot (doc/plots.py)
 wrdata col.txt v(gclk) v(wl3) v(wl12) v(pch_b) v(sae) v(bl) v(blb) v(q) v(xc3.q) v(xc12.q) v(wen)
+* print CPU time and peak memory
+shell echo usage: cpu_ticks `cut -d" " -f14,15 /proc/$$/stat` peak `grep VmHWM /proc/$$/status`
 .endc
 .end

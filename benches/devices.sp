@@ -19,5 +19,7 @@ let idp = i(vdp)*1e6
 * each meter source is oriented so that the device current enters its + node (positive reading)
 echo "idsat_n_ua = $&idn"
 echo "idsat_p_ua = $&idp"
+* print CPU time and peak memory
+shell echo usage: cpu_ticks `cut -d" " -f14,15 /proc/$$/stat` peak `grep VmHWM /proc/$$/status`
 .endc
 .end

@@ -178,4 +178,6 @@ end
 echo "enroll: steps $&steps $&wsteps"
 rusage time
 rusage tranpoints
+* print CPU time and peak memory
+shell echo usage: cpu_ticks `cut -d" " -f14,15 /proc/$$/stat` peak `grep VmHWM /proc/$$/status`
 .endc

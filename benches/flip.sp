@@ -132,4 +132,6 @@ while ipt < 5
 end
 rusage time
 rusage tranpoints
+* print CPU time and peak memory
+shell echo usage: cpu_ticks `cut -d" " -f14,15 /proc/$$/stat` peak `grep VmHWM /proc/$$/status`
 .endc

@@ -13,6 +13,7 @@ HERE = pathlib.Path(__file__).resolve().parent
 T = 20e-9          # clock period
 EDGE = 0.2e-9      # input and clock edges
 PINS = ["ce", "we", "a0", "a1", "a2", "a3"] + [f"d{c}" for c in range(16)]
+USAGE = "shell echo usage: cpu_ticks `cut -d\" \" -f14,15 /proc/$$/stat` peak `grep VmHWM /proc/$$/status`"
 CHECKER = [0x5555 if r % 2 == 0 else 0xAAAA for r in range(16)]
 
 
@@ -108,7 +109,7 @@ def current():
              'echo "idd_ua = $&idd_ua"', 'echo "iddh_ua = $&iddh_ua"',
              f"meas tran vamin min v(xdut.vdda) from={ns(t_on + len(writes) * T)} to={ns(stop)}",
              "let vdda_droop_mv = (half * 2 - vamin) * 1000", 'echo "vdda_droop_mv = $&vdda_droop_mv"']
-    text += read_checks(cycles, t_on) + [".endc", ""]
+    text += read_checks(cycles, t_on) + [USAGE, ".endc", ""]
     return "\n".join(text)
 
 
@@ -130,7 +131,7 @@ def access():
             text.append(f"meas tran tq when v(q{c})=$&half cross=1 from={ns(rise)}")
             text += ["let dt = tq - tck", "if dt gt worst", "  let worst = dt", "end"]
     text += ["let access_ns = worst * 1e9", 'echo "access_ns = $&access_ns"']
-    text += read_checks(cycles, t_on) + [".endc", ""]
+    text += read_checks(cycles, t_on) + [USAGE, ".endc", ""]
     return "\n".join(text)
 
 
@@ -149,7 +150,7 @@ def leak():
              f"meas tran okv find v(pwr_ok) at={ns(t_on)}",
              "let idle_ua = -ih * 1e6", "let idle_vdd_ua = -iv * 1e6",
              "if okv lt half", '  echo "Error: PWR_OK is not high when the idle window starts"', "end",
-             'echo "idle_ua = $&idle_ua"', 'echo "idle_vdd_ua = $&idle_vdd_ua"', ".endc", ""]
+             'echo "idle_ua = $&idle_ua"', 'echo "idle_vdd_ua = $&idle_vdd_ua"', USAGE, ".endc", ""]
     return "\n".join(text)
 
 

@@ -239,6 +239,8 @@ end
 if $fail > 0
   echo "Error: loop bench failed"
 end
+* print CPU time and peak memory
+shell echo usage: cpu_ticks `cut -d" " -f14,15 /proc/$$/stat` peak `grep VmHWM /proc/$$/status`
 .endc
 
 .end

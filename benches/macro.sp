@@ -178,4 +178,6 @@ end
 echo "macro: level node_min $&lo"
 echo "macro: level node_max $&hi"
 wrdata supply.txt v(pwr_ok) v(pwr_en_m)
+* print CPU time and peak memory
+shell echo usage: cpu_ticks `cut -d" " -f14,15 /proc/$$/stat` peak `grep VmHWM /proc/$$/status`
 .endc

@@ -122,4 +122,6 @@ foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 * for the datasheet's plot (doc/plots.py)
 wrdata pu.txt v(vdda) v(pwr_ok) v(xarr.xr0c0.q) v(xarr.xr0c0.qb) v(xarr.xr0c1.q) v(xarr.xr0c1.qb)
+* print CPU time and peak memory
+shell echo usage: cpu_ticks `cut -d" " -f14,15 /proc/$$/stat` peak `grep VmHWM /proc/$$/status`
 .endc

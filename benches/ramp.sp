@@ -237,6 +237,8 @@ echo "iq_ok_na = $&iq_ok_na"
 if fail > 0
   echo "Error: ramp bench failed"
 end
+* print CPU time and peak memory
+shell echo usage: cpu_ticks `cut -d" " -f14,15 /proc/$$/stat` peak `grep VmHWM /proc/$$/status`
 .endc
 
 .end
