@@ -4,7 +4,7 @@
 * is on (PCH_B = 0), as in the macro while idle. One run keeps its mismatch draw across the
 * five transients: 1.8 V 27 C (the reference), then 1.62 and 1.98 V at -40 and 85 C.
 * benches/flip_post.py prints changed_pct, the cells whose value at any point differs from the
-* reference, and dq00_mv, cell (0,0)'s node difference when VDDA first reaches 0.6 V at the
+* reference, and dq00_mv, cell (0,0)'s node difference when VDDA first reaches 0.4 V at the
 * reference point (it moves with mismatch).
 * The supply follows each point (alter), and PWR_EN and RSEL follow the supply through
 * behavioural level shifts of the bench; 100 ohm into the header's inputs.
@@ -14,10 +14,15 @@
 .include ../cells/bitcell.spice
 .include ../cells/precharge.spice
 .param rsel=0
-* stop: past the slowest ramp to 90 percent at either setting, typical process
-.param tstop={rsel > 0.5 ? 14u : 6u}
+* stop: about 1.3 us past the latest PWR_OK of the five points (1.62 V, -40 C: 3.2 us fast,
+* 8.6 us slow, typical process)
+.param tstop={rsel > 0.5 ? 10u : 4.5u}
 .csparam tstop={tstop}
 .csparam tsamp={tstop - 10n}
+* Keep the maximum step at 2 ns. A balanced cell on the fast ramp at -40 C comes out of a 10 ns
+* step run as if it had 13.6 mV of pull-up offset (0.7 mV with 2 ns, under 0.1 mV with 0.5 ns or
+* reltol 1e-5), because the node difference stays far below what step control watches.
+.csparam tmax=2n
 .csparam vdd_ref={vdd}
 
 vvdd vdd 0 {vdd}
@@ -103,6 +108,7 @@ xarr 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 .options klu
 
 .control
+set num_threads=1
 compose vpts values 1.8 1.62 1.62 1.98 1.98
 compose tpts values 27 (-40) 85 (-40) 85
 let ipt = 0
@@ -111,9 +117,9 @@ while ipt < 5
   let tpt = tpts[ipt]
   alter vvdd dc = $&vpt
   option temp = $&tpt
-  tran 2n $&tstop
+  tran 10n $&tstop 0 $&tmax
   if ipt eq 0
-    meas tran tmid when v(vdda)=0.6 rise=1
+    meas tran tmid when v(vdda)=0.4 rise=1
     let d00 = v(xarr.xr0c0.q) - v(xarr.xr0c0.qb)
     meas tran dq00 find d00 at=$&tmid
     let dq00_mv = dq00 * 1000
@@ -121,6 +127,9 @@ while ipt < 5
   end
   meas tran vaend find v(vdda) at=$&tsamp
   echo "flip: level $&ipt $&vpt $&tpt $&vaend"
+  meas tran tok when v(pwr_ok)=0.9 rise=1
+  let tok_us = tok * 1e6
+  echo "ramp: point $&ipt PWR_OK at $&tok_us us"
   foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       let dcell = v(xarr.xr$r[0]c$c[0].q) - v(xarr.xr$r[0]c$c[0].qb)

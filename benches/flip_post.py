@@ -6,8 +6,9 @@
   flip: cell P R C DQ          V(Q) - V(QB) of cell (R, C) at point P, in volts
 
 Prints changed_pct (cells whose value at any point differs from the reference point's, in
-percent of 256) and changed_at_P for each point. A missing or garbled line, or a ramp that did
-not reach 85 percent of its supply, fails the run (exit 1, nothing printed).
+percent of 256), changed_cells (the same as a count) and changed_at_P, the cells that differ
+at point P, with a line naming each point's supply and temperature. A missing or garbled line,
+or a ramp that did not reach 85 percent of its supply, fails the run (exit 1, nothing printed).
 """
 import math
 import pathlib
@@ -60,17 +61,27 @@ def figures(cells):
         moved = {(r, c) for r in range(ROWS) for c in range(COLS) if value[(point, r, c)] != value[(0, r, c)]}
         result[f"changed_at_{point}"] = len(moved)
         changed |= moved
+    result["changed_cells"] = len(changed)
     result["changed_pct"] = 100.0 * len(changed) / (ROWS * COLS)
     return result
 
 
 def main(folder):
     try:
-        _, cells = parse((pathlib.Path(folder) / "run.log").read_text(errors="replace").split("\n"))
+        levels, cells = parse((pathlib.Path(folder) / "run.log").read_text(errors="replace").split("\n"))
     except (OSError, BadLog) as error:
         print(f"flip_post: {error}", file=sys.stderr)
         return 1
-    for name, number in figures(cells).items():
+    result = figures(cells)
+
+    # name each point beside its count
+    ref_volts, ref_temp, _ = levels[0]
+    for point in range(1, POINTS):
+        volts, temp, _ = levels[point]
+        count = result[f"changed_at_{point}"]
+        print(f"flip_post: point {point} ({volts:g} V, {temp:g} C): {count} cells differ from "
+              f"point 0 ({ref_volts:g} V, {ref_temp:g} C)")
+    for name, number in result.items():
         print(f"{name} = {number:.6g}")
     return 0
 

@@ -52,3 +52,23 @@ def test_missing_garbled_and_unfinished_ramp_fail():
 
 def test_main_fails_on_an_empty_folder(tmp_path):
     assert fp.main(tmp_path) == 1
+
+
+def test_main_prints_the_count_at_each_point(tmp_path, capsys):
+    (tmp_path / "run.log").write_text("\n".join(log({(1, 0, 1), (1, 9, 9), (3, 9, 9), (4, 15, 0)})) + "\n")
+    assert fp.main(tmp_path) == 0
+    out = capsys.readouterr().out
+    assert "point 1 (1.62 V, -40 C): 2 cells differ from point 0 (1.8 V, 27 C)" in out
+    assert "point 2 (1.62 V, 85 C): 0 cells differ" in out
+    assert "point 3 (1.98 V, -40 C): 1 cells differ" in out
+    assert "point 4 (1.98 V, 85 C): 1 cells differ" in out
+    assert "changed_cells = 3\n" in out
+    assert "changed_at_1 = 2\n" in out
+
+
+def test_main_fails_on_a_garbled_count_line(tmp_path, capsys):
+    lines = log()
+    lines[lines.index("flip: cell 2 4 4 0.8")] = "flip: cell 2 4 4 nan"
+    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+    assert fp.main(tmp_path) == 1
+    assert "changed" not in capsys.readouterr().out

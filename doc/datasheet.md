@@ -126,6 +126,23 @@ sf 234.8 / 80.0, fs 130.8 / 67.6 uA. At 1.8 V, 27 C: sf 213.8 / 57.5, tt 184.9 /
 fs 156.8 / 95.0 uA: in this kit's ngspice models sf is fast NMOS and slow PMOS, as the lock's
 corners assume.
 
+## Power-up values across supply and temperature
+
+The flip bench powers the array up through the header at 1.8 V, 27 C and then at 1.62 and
+1.98 V, each at -40 and 85 C, keeping one mismatch draw, and counts the cells whose value
+differs from the 1.8 V, 27 C one. Runs: `signoff sim signoff/subpuf.toml flip --corner tt
+--samples 2 --at rsel=R` (schematic, typical process, 2 ns maximum step).
+
+| setting | sample | 1.62 V, -40 C | 1.62 V, 85 C | 1.98 V, -40 C | 1.98 V, 85 C | changed (limit 10 %) | CPU-min | peak MB |
+|---|---|---|---|---|---|---|---|---|
+| fast (rsel=0) | 1 | 35 | 0 | 39 | 0 | 24.6 % | 5.5 | 1664 |
+| fast (rsel=0) | 2 | 31 | 1 | 54 | 1 | 30.5 % | 5.4 | 1664 |
+| slow (rsel=1) | 1 | 4 | 4 | 5 | 4 | 4.3 % | 8.4 | 1718 |
+| slow (rsel=1) | 2 | 5 | 2 | 8 | 2 | 4.3 % | 8.3 | 1718 |
+
+At the fast setting the cells resolve where both pull-downs conduct, so the cold values are set
+by another mix of devices than at 27 C. The row stays open (doc/failures.md).
+
 ## Plots
 
 - doc/powerup.png: VDDA, PWR_OK and two cells through a fast ramp at tt (powerup bench).

@@ -152,3 +152,33 @@ Each entry: what failed, where it was seen, the cause, and the fix now in the de
 - Cause: not yet studied; the Miller capacitor's plate preset or the switch's gate charge
   coupling onto VDDA as the clamp releases are the suspects.
 - Fix: none yet; the dip is within a diode drop, so no junction of the array conducts.
+
+## bitcell: power-up values move with temperature at the fast setting (flips, open)
+- Seen: the flip bench at tt, both mismatch samples (schematic; pull-ups pfet_01v8 0.42/0.20,
+  pull-downs nfet_01v8 0.84/0.15). In the first circuit the fast setting changed 25.0 and 25.8 %
+  of the cells (limit 10 %), 30 to 42 cells at each -40 C point and 0 or 1 at 85 C, and the slow
+  setting 2.7 and 5.1 %.
+- Cause: at the fast setting the cells resolve near 0.8 V of VDDA, where both pull-downs conduct,
+  so the pull-down mismatch takes part in the decision with a weight that moves with temperature.
+  The value that a cell takes at -40 C is then set by another mix of its devices than at 27 C.
+- Second circuit, not kept: pull-ups pfet_01v8_lvt 0.84/0.35. The cold decision moved to the
+  pull-ups, but at 85 C the strong pull-ups hold Q and QB within a few kT/q of VDDA and the
+  pull-downs decide: 30.1 and 31.6 % at the fast setting, 69 to 77 cells at each 85 C point.
+- Third circuit, not kept: pull-ups pfet_01v8_lvt 0.50/0.55 and pull-downs 1.26/0.225. Its idle
+  leakage at ff, 1.8 V, 85 C is 19.2 nA a cell, 6.2 uA for the 324 cells against a budget of
+  0.7 uA (the first cell leaks 0.60 nA, 0.195 uA in all). The leak cannot be sized away: a
+  sigma_b of 28 to 32 mV needs L of 0.7 um or less at W 0.42, where the lvt device leaks 8.6 nA
+  or more at ff, 85 C. At fs and ff, 85 C the pull-downs decide again, since a 5 mV pull-up
+  offset is overturned by 3 to 5 mV on a pull-down (weight about 1.5), and a 64-cell mismatch
+  run at fs, 1.8 V gave different values at -40 and 85 C in 18 cells (3 with the first cell).
+- Now: the first cell is back. The flip bench at tt, both samples, with a 2 ns maximum step
+  (`signoff sim signoff/subpuf.toml flip --corner tt --samples 2 --at rsel=0`, then rsel=1)
+  gives 24.6 and 30.5 % at the fast setting (31 to 54 cells at each -40 C point, 0 or 1 at
+  85 C) and 4.3 % in both samples at the slow setting. The datasheet lists each point's count.
+- Bench: a balanced single cell (a one-cell deck, not kept) on a 0.8 V/us ramp at tt, 1.62 V,
+  -40 C came out as if it had 13.6 mV of pull-up offset with a 10 ns maximum step, 0.7 mV with
+  2 ns and under 0.1 mV with 0.5 ns or reltol 1e-5 (at 27 C: 15.6 mV with 10 ns, under 0.1 mV
+  with 2 ns). The flip bench keeps 2 ns. The cold counts still move with details of the run:
+  the first circuit's runs (a 2 ns print step, which also capped the step, and a 6 us stop)
+  gave 64 and 66 cells at the fast setting, against 63 and 78 here.
+- Fix: none yet; the flips row stays open.
