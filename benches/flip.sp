@@ -19,10 +19,13 @@
 .param tstop={rsel > 0.5 ? 10u : 4.5u}
 .csparam tstop={tstop}
 .csparam tsamp={tstop - 10n}
-* Keep the maximum step at 2 ns. A balanced cell on the fast ramp at -40 C comes out of a 10 ns
-* step run as if it had 13.6 mV of pull-up offset (0.7 mV with 2 ns, under 0.1 mV with 0.5 ns or
-* reltol 1e-5), because the node difference stays far below what step control watches.
+* Cap the step at 2 ns, and at 0.5 ns for the cold points of the fast ramp. A balanced cell
+* keeps none of its balance through longer steps, because its node difference stays far below
+* what step control watches: on the fast ramp at -40 C it came out of 2 ns steps as if it had
+* 17 mV of pull-up offset (1 ns: 1.2 mV, 0.5 ns: under 0.1 mV); at 27 C and 85 C, and on the
+* slow ramp at -40 C, 2 ns leaves under 0.1 mV.
 .csparam tmax=2n
+.csparam tmax_cold={rsel > 0.5 ? 2n : 0.5n}
 .csparam vdd_ref={vdd}
 
 vvdd vdd 0 {vdd}
@@ -117,7 +120,11 @@ while ipt < 5
   let tpt = tpts[ipt]
   alter vvdd dc = $&vpt
   option temp = $&tpt
-  tran 10n $&tstop 0 $&tmax
+  let tmx = tmax
+  if tpt < 0
+    let tmx = tmax_cold
+  end
+  tran 10n $&tstop 0 $&tmx
   if ipt eq 0
     meas tran tmid when v(vdda)=0.4 rise=1
     let d00 = v(xarr.xr0c0.q) - v(xarr.xr0c0.qb)

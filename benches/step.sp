@@ -1,0 +1,72 @@
+step: false power-up offset of a balanced cell against the solver's maximum step
+
+.include ../cells/bitcell.spice
+.param vdd=1.8
+
+* fast-setting ramp at tt, 0.8 V/us, as the header gives it
+vvdda vdda 0 pwl(0 0 0.2u 0 2.45u {vdd})
+
+* one cell, bitlines and wordline at VSS (the array while it ramps)
+xc 0 0 0 vdda 0 bitcell
+
+.options klu
+
+.control
+set num_threads=1
+
+* bisect the left pull-up's delvto for an even split, for each step cap and temperature
+compose caps values 20e-9 2e-9 1e-9 0.5e-9 2e-9 2e-9
+compose temps values (-40) (-40) (-40) (-40) 27 85
+let dv0 = @m.xc.xpl.msky130_fd_pr__pfet_01v8[delvto]
+let worst_cold = 0
+let worst_warm = 0
+let k = 0
+while k < 6
+  let cap = caps[k]
+  let tc = temps[k]
+  option temp = $&tc
+  let lo = -0.06
+  let hi = 0.06
+  let n = 0
+  while n < 12
+    let mid = (lo + hi)/2
+    let dv = dv0 + mid
+    alter @m.xc.xpl.msky130_fd_pr__pfet_01v8[delvto] = $&dv
+    tran 1n 2.85u 0 $&cap
+    let np = length(time) - 1
+    let dq = v(xc.q)[np] - v(xc.qb)[np]
+    if abs(dq) lt 0.9 & k gt 2
+      echo "Error: the cell did not decide within the run"
+    end
+    if dq gt 0
+      let hi = mid
+    else
+      let lo = mid
+    end
+    destroy all
+    let n = n + 1
+  end
+  let trip_mv = (lo + hi)/2*1000
+  echo "step: cap $&cap temp $&tc trip_mv $&trip_mv"
+  if abs(trip_mv) gt 55
+    echo "Error: no even split within 60 mV of pull-up offset"
+  end
+
+  * the caps that the flip and macro benches use
+  if k eq 3
+    let worst_cold = abs(trip_mv)
+  end
+  if k gt 3
+    if abs(trip_mv) gt worst_warm
+      let worst_warm = abs(trip_mv)
+    end
+  end
+  let k = k + 1
+end
+echo "trip_cold_mv = $&worst_cold"
+echo "trip_warm_mv = $&worst_warm"
+
+* print CPU time and peak memory
+shell echo usage: cpu_ticks `cut -d" " -f14,15 /proc/$$/stat` peak `grep VmHWM /proc/$$/status`
+.endc
+.end

@@ -131,17 +131,19 @@ corners assume.
 The flip bench powers the array up through the header at 1.8 V, 27 C and then at 1.62 and
 1.98 V, each at -40 and 85 C, keeping one mismatch draw, and counts the cells whose value
 differs from the 1.8 V, 27 C one. Runs: `signoff sim signoff/subpuf.toml flip --corner tt
---samples 2 --at rsel=R` (schematic, typical process, 2 ns maximum step).
+--samples 2 --at rsel=R` (schematic, typical process). The step is capped at 2 ns, and at 0.5 ns
+for the -40 C points of the fast setting, where a balanced cell needs it (step bench).
 
 | setting | sample | 1.62 V, -40 C | 1.62 V, 85 C | 1.98 V, -40 C | 1.98 V, 85 C | changed (limit 10 %) | CPU-min | peak MB |
 |---|---|---|---|---|---|---|---|---|
-| fast (rsel=0) | 1 | 35 | 0 | 39 | 0 | 24.6 % | 5.5 | 1664 |
-| fast (rsel=0) | 2 | 31 | 1 | 54 | 1 | 30.5 % | 5.4 | 1664 |
+| fast (rsel=0) | 1 | 9 | 0 | 9 | 0 | 3.5 % | 9.8 | 1717 |
+| fast (rsel=0) | 2 | 3 | 1 | 4 | 1 | 2.0 % | 9.6 | 1717 |
 | slow (rsel=1) | 1 | 4 | 4 | 5 | 4 | 4.3 % | 8.4 | 1718 |
 | slow (rsel=1) | 2 | 5 | 2 | 8 | 2 | 4.3 % | 8.3 | 1718 |
 
-At the fast setting the cells resolve where both pull-downs conduct, so the cold values are set
-by another mix of devices than at 27 C. The row stays open (doc/failures.md).
+The slow-setting rows come from runs with a 2 ns cap at every point, which the slow ramp's cold
+points allow (step bench figures in doc/failures.md). A fast-setting run with a 2 ns cap at the
+cold points changed 24.6 and 30.5 % of the cells: the solver, not the cells, set those values.
 
 ## Plots
 

@@ -153,7 +153,7 @@ Each entry: what failed, where it was seen, the cause, and the fix now in the de
   coupling onto VDDA as the clamp releases are the suspects.
 - Fix: none yet; the dip is within a diode drop, so no junction of the array conducts.
 
-## bitcell: power-up values move with temperature at the fast setting (flips, open)
+## flip bench: power-up values moved with temperature at the fast setting (flips)
 - Seen: the flip bench at tt, both mismatch samples (schematic; pull-ups pfet_01v8 0.42/0.20,
   pull-downs nfet_01v8 0.84/0.15). In the first circuit the fast setting changed 25.0 and 25.8 %
   of the cells (limit 10 %), 30 to 42 cells at each -40 C point and 0 or 1 at 85 C, and the slow
@@ -181,4 +181,19 @@ Each entry: what failed, where it was seen, the cause, and the fix now in the de
   with 2 ns). The flip bench keeps 2 ns. The cold counts still move with details of the run:
   the first circuit's runs (a 2 ns print step, which also capped the step, and a 6 us stop)
   gave 64 and 66 cells at the fast setting, against 63 and 78 here.
-- Fix: none yet; the flips row stays open.
+- Cause, found later: the solver's step. The step bench (benches/step.sp, one balanced cell of
+  the typical process on the fast ramp, bitlines and wordline at VSS) bisects the pull-up offset
+  that splits the cell evenly. A balanced cell should need none. With the step capped at 20, 2,
+  1 and 0.5 ns at -40 C it needed -51.2, 16.9, -1.0 and under 0.1 mV; at 27 and 85 C, 2 ns
+  leaves under 0.1 mV, and so does 2 ns on the slow ramp at -40 C. A 17 mV false offset,
+  common to every cell, is more than half of sigma_b, so at -40 C the solver chose many cells'
+  values. The two lvt cells above were judged on flip counts from runs without the 0.5 ns cap
+  (the first lvt cell's leakage keeps it out whatever its flips).
+- Fix: the flip bench caps the step at 0.5 ns for its -40 C points at the fast setting. The
+  first cell then changes 3.5 and 2.0 % of its values at the fast setting (9 and 5 cells; tt,
+  both samples, `signoff sim signoff/subpuf.toml flip --corner tt --samples 2 --at rsel=0`,
+  schematic, 9.8 CPU-min a run against a budget of 4). The step bench runs in the sign-off
+  with the caps that the flip and macro benches use.
+- Still open: the step bench's cell, bisected the same way by hand at the ss, ff and fs
+  processes, -40 C, 1.8 V, with a 0.5 ns cap, split evenly at -36, +36 and beyond +60 mV. The pull-ups do not set the
+  decision there, so the cell's value rests on its pull-downs at those corners.
