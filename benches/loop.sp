@@ -25,6 +25,9 @@
 * first transient: past 50 % of VDDH at every corner of the setting
 .param tstop1={ton + 4u + 6u*rsel}
 .csparam tstop1c={tstop1}
+* maximum step as in the ramp bench
+.param tmax=20n
+.csparam tmaxc={tmax}
 .option method=gear
 .nodeset v(xhdr.q)=0
 
@@ -84,7 +87,7 @@ set num_threads=1
 * values carried from one analysis (plot) to the next as shell variables
 set fail = 0
 save v(vdda) v(vddh) v(xhdr.g) i(vvddh) v(pwr_ok) v(xhdr.ramp) i(vima) i(vamm) v(xhdr.m) v(xhdr.mz)
-tran 0.2n $&tstop1c 0 1n
+tran 0.2n $&tstop1c 0 $&tmaxc
 let vdd_v = v(vddh)[0]
 echo "vddh = $&vdd_v"
 

@@ -8,6 +8,10 @@
 * Figures:
 *   t1090_us       VDDA 10 -> 90 % of VDDH
 *   pwrok_edges    rising plus falling edges of PWR_OK while PWR_EN is high (1 expected)
+*   hold_ns        detector output DET rising to PWR_OK rising (the set filter's hold)
+*   det_at_set_v   DET, and F the set filter's node, at PWR_OK rising; the run fails when
+*   f_at_set_v     PWR_OK rises with SETF low or F above the Schmitt trigger's low threshold
+*   schmitt_low_v  that threshold, from a copy of the Schmitt trigger with a slow input
 *   vdda_dip_mv    largest fall of VDDA below its running peak from PWR_OK to the reads
 *                  (the ramp-done kick; VDDA is still at about 93 % when PWR_OK sets)
 *   vdda_droop_mv  largest drop of VDDA below VDDH during the reads
@@ -24,12 +28,16 @@
 * read start: past the slowest ramp of the setting at every corner (ss slow about 10 us)
 .param trd={7u + 7u*rsel}
 .param toff={trd + 0.6u}
+* maximum step: the set filter holds 100 ns or more at every corner, five times this
+.param tmax=20n
 .param tend={toff + 0.6u}
 .option method=gear
 .csparam tonc={ton}
 .csparam trdc={trd}
 .csparam toffc={toff}
 .csparam tendc={tend}
+.csparam tmaxc={tmax}
+.csparam vddc={vdd}
 
 * supplies: VDDH on its own source so that the array's current is seen apart
 vvdd  vdd  0 {vdd}
@@ -43,6 +51,11 @@ rrs  rs rsel_in 1k
 cok  pwr_ok 0 10f
 
 xhdr vddh vdda pwr_en rsel_in pwr_ok vdd 0 header
+
+* copy of the header's Schmitt trigger: its input falls from VDD to 0 over the run (about
+* 0.1 mV/ns, a few mV a step), which gives the low threshold at the corner
+vsin sin 0 pwl 0 {vdd} {tend} 0
+xsch sin sout vdd 0 header_schmitt
 
 * array: WL0 pulsed, other rows held low through their drivers' on-resistance. The WL
 * pulse (0.2 ns edges, 0.2 ns top) is short, as the macro's self-timed WL that ends after
@@ -110,11 +123,39 @@ xarr wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 .control
 set num_threads=1
 save v(vdda) v(vddh) v(pwr_ok) v(pwr_en) v(bl0) v(blb0) i(vvdd) i(vvddh) v(xhdr.g)
-let vdd_v = 0
+save v(xhdr.det) v(xhdr.f) v(xhdr.setf) v(sin) v(sout)
 let fail = 0
-* 1 ns at most: resolves the 20 ns read cycles, and keeps Newton from jumping the latch
-* when the array's cells resolve (a 5 ns cap let one run set PWR_OK at 56 %)
-tran 0.2n $&tendc 0 1n
+
+* ---- cell offsets: this run has no mismatch, and a symmetric cell can stay on its
+* metastable point through the ramp, drawing about 10 uA from VDDA, when the solver's
+* steps are long. Each cell and dummy gets 20 mV (under one sigma_b) more threshold on one
+* pull-up, added to the corner's own delvto: the left in a checkerboard of the array's cells
+* and the right elsewhere, so the header sees decided cells at every step size.
+foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    set side = xpr
+    let odd = $r + $c - 2*floor(($r + $c)/2)
+    if odd eq 0
+      set side = xpl
+    end
+    let dv = @m.xarr.xr{$r}c{$c}.{$side}.msky130_fd_pr__pfet_01v8[delvto] - 0.02
+    alter @m.xarr.xr{$r}c{$c}.{$side}.msky130_fd_pr__pfet_01v8[delvto] = $&dv
+  end
+  let dv = @m.xarr.xdt{$r}.xpl.msky130_fd_pr__pfet_01v8[delvto] - 0.02
+  alter @m.xarr.xdt{$r}.xpl.msky130_fd_pr__pfet_01v8[delvto] = $&dv
+  let dv = @m.xarr.xdb{$r}.xpr.msky130_fd_pr__pfet_01v8[delvto] - 0.02
+  alter @m.xarr.xdb{$r}.xpr.msky130_fd_pr__pfet_01v8[delvto] = $&dv
+end
+foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
+  let dv = @m.xarr.xdl{$r}.xpl.msky130_fd_pr__pfet_01v8[delvto] - 0.02
+  alter @m.xarr.xdl{$r}.xpl.msky130_fd_pr__pfet_01v8[delvto] = $&dv
+  let dv = @m.xarr.xdr{$r}.xpr.msky130_fd_pr__pfet_01v8[delvto] - 0.02
+  alter @m.xarr.xdr{$r}.xpr.msky130_fd_pr__pfet_01v8[delvto] = $&dv
+end
+let dvcheck = @m.xarr.xr0c0.xpl.msky130_fd_pr__pfet_01v8[delvto]
+echo "cell (0, 0) left pull-up delvto: $&dvcheck"
+
+tran 0.2n $&tendc 0 $&tmaxc
 let vdd_v = v(vddh)[0]
 echo "vddh = $&vdd_v"
 
@@ -152,6 +193,48 @@ let np = length(lvl)
 let d = abs(lvl[1,np-1] - lvl[0,np-2]) * win[1,np-1]
 let pwrok_edges = mean(d)*(np-1)
 echo "pwrok_edges = $&pwrok_edges"
+
+* ---- set filter: DET and F at the set, hold from DET rising
+let tdet = -1
+meas tran tdet when v(xhdr.det)=$&vdd_v*0.5 rise=1
+if tdet < 0 | tdet > tok
+  echo "Error: no DET rise before PWR_OK"
+  let fail = 1
+  let tdet = tok
+end
+let hold_ns = (tok - tdet)*1e9
+echo "hold_ns = $&hold_ns"
+* DET, F and SETF at the first time point with PWR_OK high: with steps of tens of ns an
+* interpolated crossing may fall before the solver's own set
+let kset = mean(time lt tok)*np
+let detset = v(xhdr.det)[kset]
+let fset = v(xhdr.f)[kset]
+let setfset = v(xhdr.setf)[kset]
+let det_at_set_v = detset
+let f_at_set_v = fset
+echo "det_at_set_v = $&det_at_set_v"
+
+let tsch = -1
+let vlow = -1
+meas tran tsch when v(sout)=$&vdd_v*0.5 rise=1
+if tsch lt 0
+  echo "Error: the Schmitt trigger copy did not switch"
+  let fail = 1
+else
+  meas tran vlow find v(sin) at=$&tsch
+end
+let schmitt_low_v = vlow
+echo "schmitt_low_v = $&schmitt_low_v"
+
+* a set with SETF low or F above the threshold is the latch flipped by a solver step:
+* the run fails, and f_at_set_v is left out. The 10 mV allow for the copy's threshold,
+* read on a falling input of a few mV a step.
+if setfset lt vdd_v*0.5 | fset gt vlow + 0.01
+  echo "Error: PWR_OK rose while SETF was low or F was above the Schmitt threshold"
+  let fail = 1
+else
+  echo "f_at_set_v = $&f_at_set_v"
+end
 
 * reads must start after PWR_OK, at every corner
 if tok > trdc - 0.3u

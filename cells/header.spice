@@ -1,38 +1,4 @@
-* header: PMOS power header of subpuf with a Miller-controlled supply ramp.
-*
-* Ports: VDDH (header source, tied to VDD on chip), VDDA (array supply), PWR_EN, RSEL
-* (VDD-level inputs), PWR_OK (VDD-level output), VDD, VSS.
-*
-* Principle. The switch xsw (VDDH -> VDDA) has its gate G pulled down by a ramp current
-* I_r from a mirror; the Miller capacitor xcm (VDDA to plate M, M to G through the
-* nulling resistor xrz and the transmission gate xtgn/xtgp) closes the loop, so while the
-* switch conducts in saturation G stays put and all of I_r flows through C_M:
-*     dVDDA/dt = I_r / C_M,    t(10->90 %) = 0.8 VDDH C_M / I_r.
-* The switch current is (C_L + C_M) dVDDA/dt, with C_L the decoupling plus the array.
-*
-* Bias (on only while RAMP = 1). I_ref = (VDD - V_GS(xnb)) / R_b, R_b a high_po resistor,
-* mirrored by long NMOS at low overdrive (W/L = 2 at about 2 uA: V_ov about 0.1 V):
-*     slow sink (RSEL = 1)  0.51 I_ref       fast sink (RSEL = 0)  (0.51 + 0.875) I_ref
-* so the fast/slow ratio is 2.7, near 5.0 / 1.8 us. No self-biased loop: there is no
-* start-up state to show; the reference is the resistor across a diode.
-*
-* Ramp-done. A PMOS pair compares VDDA with VDDH - I_d R_off (I_d = 0.5 I_ref): the
-* reference diode xpd and the detector xpx are equal devices carrying I_d, so the detector
-* output DET rises once VDDA > VDDH - I_d R_off, about 93 % of VDDH (I_d R_off scales as
-* VDD - V_GS, so the fraction holds within 1 % over 1.62 to 1.98 V). DET sets an SR latch
-* of NOR gates in VDD logic; only PWR_EN = 0 clears it. PWR_OK is the latch, buffered.
-* Setting the latch ends RAMP: the bias turns off (0 uA after PWR_OK), the transmission
-* gate opens (C_M off the gate), M is preset to VDDH by a weak PMOS (C_M then decouples
-* VDDA), and G is taken to VSS by a long weak NMOS over 100 ns or more (no kick on VDDA:
-* C_M is no longer on G, and the switch Cgd is 0.1 pF against 20 pF on VDDA).
-*
-* Turn-off (PWR_EN = 0). The latch clears, G is pulled to VDDH (xpgu); only when a replica
-* finger of the switch sees it off does the clamp xncl pull VDDA to VSS: break before make.
-* M stays at VDDH throughout (xpmh holds it), so C_M holds VDDH with VDDA = 0: the preset
-* that the next ramp needs (TG joins M and G at equal voltage: no charge sharing).
-*
-* Junction areas: contacted diffusion of 0.29 um beside each gate: ad = as = W x 0.29,
-* pd = ps = 2 (W + 0.29), per finger.
+* subpuf PMOS power header
 
 * ---- VDD logic helpers (minimum devices; P twice N for a centred switching point)
 .subckt header_inv A Y VDD VSS
@@ -48,15 +14,31 @@ xna Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.4
 xnb Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends header_nor2
 
+.subckt header_schmitt A Y VDD VSS
+* The feedback PMOS x5 fights the input PMOS while Y = 0, which moves the falling threshold
+* down to about 0.4 VDD; x6 likewise holds Y high until A is back near VDD.
+x1 PA A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+x2 Y  A PA  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+x3 Y  A NA  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+x4 NA A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+x5 PA Y VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+x6 NA Y VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends header_schmitt
+
 .subckt header VDDH VDDA PWR_EN RSEL PWR_OK VDD VSS
 
 * ---- input buffers, latch and mode logic (VDD)
 xien  PWR_EN ENB VDD VSS header_inv
 xien2 ENB    EN  VDD VSS header_inv
 xirs  RSEL   RSELB VDD VSS header_inv
-* SR latch: Q = NOR(ENB, QB), QB = NOR(DET, Q): reset (PWR_EN = 0) dominates, DET sets
+* SR latch: Q = NOR(ENB, QB), QB = NOR(SETF, Q): reset (PWR_EN = 0) dominates, SETF sets
 xlq   ENB QB  Q   VDD VSS header_nor2
-xlqb  DET Q   QB  VDD VSS header_nor2
+xlqb  SETF Q  QB  VDD VSS header_nor2
+* reset keeper: while SETF = 0 it holds Q low against the latch's own pull-up (two 1.68/0.15
+* PMOS in series), so Q = 1 is no solution before the filter has timed out and no solver step
+* can land on it. 1.26/0.15 sinks 3.3 times that pull-up's current at Q = VDD/2 at fs, -40 C.
+xisb  SETF SETFB VDD VSS header_inv
+xkq   Q SETFB VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 * RAMP = PWR_EN and not done
 xlr   ENB Q   RAMP VDD VSS header_nor2
 xirb  RAMP RAMPB VDD VSS header_inv
@@ -121,6 +103,27 @@ xndb  DET NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=
 * park: PD at VDDH (detector off) and DET at VSS whenever not ramping
 xppd  PD RAMP VDDH VDDH sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xndr  DET RAMPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ---- set filter: F precharged to VDD, discharged by 0.5 I_ref while DET is high
+* precharge while PWR_EN = 0, and while DET = 0 until the latch sets: 1/0.15, F (0.25 pF) up
+* in a few ns. Q = 1 breaks the DET path, so F stays low after ramp-done and SETF holds the set.
+xfpe  F EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfpq  FP Q VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfpd  F DET FP VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* sink: 4/4 as xnda and xndb (0.5 I_ref), switched at F so that F shares no charge at DET rise
+xfs   F DET FS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfm   FS NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* C_F: 11 x 11 um MIM, about 0.25 pF: hold about 210 ns at tt, 145 ns at ff
+xcf   F VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+* hold F low after the set: four 0.42/10 in series (0.42/40, about 2 uA), no faster than the
+* sink, so a latch flipped by a solver step cannot pull F past the threshold within the step
+xfh1  F   Q FH1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfh2  FH1 Q FH2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfh3  FH2 Q FH3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfh4  FH3 Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ---- Schmitt trigger on F: SETF = 1 only once F is below the low threshold
+xsch  F SETF VDD VSS header_schmitt
 
 * ---- clamp, break before make: CLAMP = not PWR_EN and the switch off
 * The switch's |Vt| (about 1 V) is too close to VDDH for an inverter on G to tell on from

@@ -85,6 +85,36 @@ signoff/pending with their reasons.
 | device_idsat_p | recorded uA | 76.09 uA | tt | schematic | stretch, gates nothing |
 <!-- /results -->
 
+## Header
+
+The header connects VDDA to VDDH through a PMOS switch of 200 um. While PWR_EN = 1 and the
+ramp is not done, a mirrored sink pulls the switch gate down with a current I_r, and the Miller
+capacitor C_M (about 4 pF) from VDDA back to the gate holds the gate still while the switch
+conducts. All of I_r then flows through C_M, so VDDA rises at a fixed rate:
+
+    dVDDA/dt = I_r / C_M,    t(10 to 90 %) = 0.8 VDDH C_M / I_r
+
+I_r is a fraction of I_ref = (VDD - V_GS) / R_b, set by a high_po resistor across an NMOS diode:
+0.51 I_ref at RSEL = 1 and 1.385 I_ref at RSEL = 0. The bias is on only while ramping.
+
+A PMOS pair compares VDDA with VDDH - I_d R_off, and its output DET rises near 93 % of VDDH. DET
+does not set the PWR_OK latch directly. It starts a set filter: a node F on a MIM capacitor C_F
+of 0.25 pF, precharged to VDD, is discharged by I_F = 0.5 I_ref while DET is high, and a Schmitt
+trigger sets the latch once F falls below its low threshold V_SL (about 0.4 VDD). The hold is
+
+    t_hold = C_F (VDD - V_SL) / I_F
+
+about 210 ns at tt, and 145 to 345 ns over the corners. A DET pulse shorter than t_hold sets
+nothing, because F is precharged again as soon as DET falls, so a step or ringing on VDDA near
+the top of the ramp is ignored. Because F moves only by a bounded current, a simulator step of
+up to 20 ns cannot carry it past the threshold, and a keeper holds the latch reset while the
+Schmitt output SETF is 0. After the set, F is held low, so SETF keeps the latch set.
+
+Setting the latch ends the ramp: the bias turns off, C_M is taken off the gate and preset to
+VDDH, and a weak pull-down takes the gate to VSS over 100 ns or more. No current flows in the
+header after PWR_OK. PWR_EN = 0 clears the latch, precharges F, pulls the gate to VDDH, and only
+once a replica finger of the switch sees it off does the clamp pull VDDA to VSS.
+
 ## Header: ramp and loop at every corner
 
 From the whole sign-off run (`make test`; benches ramp and loop, schematic, the array as load).
