@@ -111,6 +111,7 @@ if false_sets gt 0
   echo "Error: PWR_OK set by the step on VDDA"
 end
 echo "false_sets = $&false_sets"
+rusage time
 if fail gt 0
   echo "Error: glitch bench failed"
 end

@@ -12,13 +12,16 @@
 *   det_at_set_v   DET, and F the set filter's node, at PWR_OK rising; the run fails when
 *   f_at_set_v     PWR_OK rises with SETF low or F above the Schmitt trigger's low threshold
 *   schmitt_low_v  that threshold, from a copy of the Schmitt trigger with a slow input
+*   slope_ratio    VDDA slope at 50 % of VDDH over I_r / C_M (near 1 while the loop controls)
+*   vdda_min_mv    lowest VDDA from PWR_EN rising to PWR_OK (the dip as the ramp starts)
 *   vdda_dip_mv    largest fall of VDDA below its running peak from PWR_OK to the reads
 *                  (the ramp-done kick; VDDA is still at about 93 % when PWR_OK sets)
 *   vdda_droop_mv  largest drop of VDDA below VDDH during the reads
 *   vdda_peak_mv   VDDA peak above VDDH after PWR_EN falls
 *   clamp_ns       PWR_EN falling to VDDA below 5 % of VDDH
 *   ibias_ua       VDD current of the header at mid-ramp (bias and logic)
-*   iq_ok_na       VDD plus VDDH current of header and idle array after PWR_OK, no reads
+*   iq_ok_na       VDD plus VDDH current of header and idle array after PWR_OK, no reads;
+*                  the run fails above 1 uA
 
 .include ../cells/header.spice
 .include ../cells/puf_array.spice
@@ -53,9 +56,11 @@ cok  pwr_ok 0 10f
 xhdr vddh vdda pwr_en rsel_in pwr_ok vdd 0 header
 
 * copy of the header's Schmitt trigger: its input falls from VDD to 0 over the run (about
-* 0.1 mV/ns, a few mV a step), which gives the low threshold at the corner
+* 0.1 mV/ns, a few mV a step), which gives the low threshold at the corner. Its own supply
+* keeps its crowbar current out of the header's.
 vsin sin 0 pwl 0 {vdd} {tend} 0
-xsch sin sout vdd 0 header_schmitt
+vvsch vsch 0 {vdd}
+xsch sin sout vsch 0 header_schmitt
 
 * array: WL0 pulsed, other rows held low through their drivers' on-resistance. The WL
 * pulse (0.2 ns edges, 0.2 ns top) is short, as the macro's self-timed WL that ends after
@@ -124,13 +129,17 @@ xarr wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 set num_threads=1
 save v(vdda) v(vddh) v(pwr_ok) v(pwr_en) v(bl0) v(blb0) i(vvdd) i(vvddh) v(xhdr.g)
 save v(xhdr.det) v(xhdr.f) v(xhdr.setf) v(sin) v(sout)
+save @m.xhdr.xns.msky130_fd_pr__nfet_01v8[id] @m.xhdr.xnf.msky130_fd_pr__nfet_01v8[id]
 let fail = 0
 
-* ---- cell offsets: this run has no mismatch, and a symmetric cell can stay on its
-* metastable point through the ramp, drawing about 10 uA from VDDA, when the solver's
-* steps are long. Each cell and dummy gets 20 mV (under one sigma_b) more threshold on one
-* pull-up, added to the corner's own delvto: the left in a checkerboard of the array's cells
-* and the right elsewhere, so the header sees decided cells at every step size.
+* ---- cell offsets
+* This bench runs without mismatch, and a symmetric cell then has no reason to leave its
+* metastable point: it stays there through the ramp, draws crowbar current from VDDA and
+* slows the solver. The offsets stand in for mismatch so that the header sees decided cells.
+* Each cell and dummy gets 60 mV (about two sigma_b) more threshold on one pull-up, on top
+* of the corner's own delvto: the left one on cells with r + c even, the right one elsewhere.
+* 20 mV was too little: with 20 ns steps the implicit integration damps a cell's growth away
+* from its metastable point, and some runs kept every cell there through PWR_OK.
 foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     set side = xpr
@@ -138,18 +147,18 @@ foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     if odd eq 0
       set side = xpl
     end
-    let dv = @m.xarr.xr{$r}c{$c}.{$side}.msky130_fd_pr__pfet_01v8[delvto] - 0.02
+    let dv = @m.xarr.xr{$r}c{$c}.{$side}.msky130_fd_pr__pfet_01v8[delvto] - 0.06
     alter @m.xarr.xr{$r}c{$c}.{$side}.msky130_fd_pr__pfet_01v8[delvto] = $&dv
   end
-  let dv = @m.xarr.xdt{$r}.xpl.msky130_fd_pr__pfet_01v8[delvto] - 0.02
+  let dv = @m.xarr.xdt{$r}.xpl.msky130_fd_pr__pfet_01v8[delvto] - 0.06
   alter @m.xarr.xdt{$r}.xpl.msky130_fd_pr__pfet_01v8[delvto] = $&dv
-  let dv = @m.xarr.xdb{$r}.xpr.msky130_fd_pr__pfet_01v8[delvto] - 0.02
+  let dv = @m.xarr.xdb{$r}.xpr.msky130_fd_pr__pfet_01v8[delvto] - 0.06
   alter @m.xarr.xdb{$r}.xpr.msky130_fd_pr__pfet_01v8[delvto] = $&dv
 end
 foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
-  let dv = @m.xarr.xdl{$r}.xpl.msky130_fd_pr__pfet_01v8[delvto] - 0.02
+  let dv = @m.xarr.xdl{$r}.xpl.msky130_fd_pr__pfet_01v8[delvto] - 0.06
   alter @m.xarr.xdl{$r}.xpl.msky130_fd_pr__pfet_01v8[delvto] = $&dv
-  let dv = @m.xarr.xdr{$r}.xpr.msky130_fd_pr__pfet_01v8[delvto] - 0.02
+  let dv = @m.xarr.xdr{$r}.xpr.msky130_fd_pr__pfet_01v8[delvto] - 0.06
   alter @m.xarr.xdr{$r}.xpr.msky130_fd_pr__pfet_01v8[delvto] = $&dv
 end
 let dvcheck = @m.xarr.xr0c0.xpl.msky130_fd_pr__pfet_01v8[delvto]
@@ -170,6 +179,33 @@ if t10 < 0 | t90 < 0
 end
 let t1090_us = (t90 - t10)*1e6
 echo "t1090_us = $&t1090_us"
+
+* ---- mid-ramp slope against I_r / C_M, the sink current over the Miller capacitor
+let tm = -1
+meas tran tm when v(vdda)=$&vdd_v*0.5 rise=1
+let ts1 = tm - 50n
+let ts2 = tm + 50n
+let vs1 = -1
+let vs2 = -1
+meas tran vs1 find v(vdda) at=$&ts1
+meas tran vs2 find v(vdda) at=$&ts2
+let isink = @m.xhdr.xns.msky130_fd_pr__nfet_01v8[id] + @m.xhdr.xnf.msky130_fd_pr__nfet_01v8[id]
+let ir = -1
+meas tran ir find isink at=$&tm
+let cm = @c.xhdr.xcm.c1[capacitance]
+let cm_pf = cm*1e12
+let ir_ua = ir*1e6
+echo "cm_pf = $&cm_pf"
+echo "ir_ua = $&ir_ua"
+if tm < 0 | vs1 < 0 | vs2 <= vs1 | ir <= 0 | cm <= 0
+  echo "Error: no mid-ramp slope, sink current or C_M"
+  let fail = 1
+  let vs2 = vs1 + 1
+  let ir = 1
+  let cm = 1
+end
+let slope_ratio = ((vs2 - vs1)/100n) / (ir/cm)
+echo "slope_ratio = $&slope_ratio"
 
 * ---- PWR_OK: first rise, and edges while PWR_EN is high
 let tok = -1
@@ -212,7 +248,10 @@ let fset = v(xhdr.f)[kset]
 let setfset = v(xhdr.setf)[kset]
 let det_at_set_v = detset
 let f_at_set_v = fset
+let setf_at_set_v = setfset
 echo "det_at_set_v = $&det_at_set_v"
+echo "f_at_set_v = $&f_at_set_v"
+echo "setf_at_set_v = $&setf_at_set_v"
 
 let tsch = -1
 let vlow = -1
@@ -226,14 +265,11 @@ end
 let schmitt_low_v = vlow
 echo "schmitt_low_v = $&schmitt_low_v"
 
-* a set with SETF low or F above the threshold is the latch flipped by a solver step:
-* the run fails, and f_at_set_v is left out. The 10 mV allow for the copy's threshold,
-* read on a falling input of a few mV a step.
+* a set with SETF low or F above the threshold is the latch flipped by a solver step. The
+* 10 mV allow for the copy's threshold, read on a falling input of a few mV a step.
 if setfset lt vdd_v*0.5 | fset gt vlow + 0.01
   echo "Error: PWR_OK rose while SETF was low or F was above the Schmitt threshold"
   let fail = 1
-else
-  echo "f_at_set_v = $&f_at_set_v"
 end
 
 * reads must start after PWR_OK, at every corner
@@ -241,6 +277,16 @@ if tok > trdc - 0.3u
   echo "Error: PWR_OK came later than 0.3 us before the reads"
   let fail = 1
 end
+
+* ---- lowest VDDA from PWR_EN rising to PWR_OK (the dip at the start of the ramp)
+let vmin = 1
+meas tran vmin min v(vdda) from=$&ten to=$&tok
+if vmin > 0.5
+  echo "Error: no VDDA minimum after PWR_EN"
+  let fail = 1
+end
+let vdda_min_mv = vmin*1000
+echo "vdda_min_mv = $&vdda_min_mv"
 
 * ---- dip after ramp-done: largest fall of VDDA below its running peak, PWR_OK to reads
 let va = v(vdda)
@@ -317,6 +363,12 @@ meas tran iq1 avg i(vvdd) from=$&tq1 to=$&tq2
 meas tran iq2 avg i(vvddh) from=$&tq1 to=$&tq2
 let iq_ok_na = -(iq1+iq2)*1e9
 echo "iq_ok_na = $&iq_ok_na"
+* decided cells and an idle header draw nA
+if iq_ok_na > 1000
+  echo "Error: more than 1 uA after PWR_OK: undecided cells, or a header still switching"
+  let fail = 1
+end
+rusage time
 if fail > 0
   echo "Error: ramp bench failed"
 end

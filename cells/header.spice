@@ -23,6 +23,15 @@ x3 Y  A NA  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.4
 x4 NA A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 x5 PA Y VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 x6 NA Y VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Y = 1 is a second solution while A is inside the hysteresis, and a long solver step can land
+* on it. A keeper holds Y low until A is below a plain threshold under the Schmitt's own
+* (0.48 to 0.59 V against 0.62 to 0.76 V over the corners), so every A has one Y.
+* threshold: 3/0.15 NMOS against 0.42/4 PMOS, which puts it near the NMOS threshold
+x7 AI A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+x8 AI A VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+x9 AI AH VDD VSS header_inv
+* keeper: 1/0.15 outdrives the x1-x2 pull-up at A = 0.6 V
+x10 Y AH VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends header_schmitt
 
 .subckt header VDDH VDDA PWR_EN RSEL PWR_OK VDD VSS
@@ -105,22 +114,28 @@ xppd  PD RAMP VDDH VDDH sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 xndr  DET RAMPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- set filter: F precharged to VDD, discharged by 0.5 I_ref while DET is high
-* precharge while PWR_EN = 0, and while DET = 0 until the latch sets: 1/0.15, F (0.25 pF) up
-* in a few ns. Q = 1 breaks the DET path, so F stays low after ramp-done and SETF holds the set.
+* precharge while PWR_EN = 0, and while DET = 0 until SETF rises: 1/0.15, F (0.25 pF) up in a
+* few ns. SETF = 1 breaks the DET path, so F stays low after ramp-done and SETF holds the set.
+* The SETF device sits on the F side and is off before the set parks DET low. Gated by Q and
+* placed at VDD, it let the middle node's charge and a short VDD path reach F at the set,
+* lifting F back over the set threshold.
 xfpe  F EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfpq  FP Q VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfpd  F DET FP VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfpd  FP DET VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfpq  F SETF FP VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * sink: 4/4 as xnda and xndb (0.5 I_ref), switched at F so that F shares no charge at DET rise
 xfs   F DET FS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfm   FS NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * C_F: 11 x 11 um MIM, about 0.25 pF: hold about 210 ns at tt, 145 ns at ff
 xcf   F VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 * hold F low after the set: four 0.42/10 in series (0.42/40, about 2 uA), no faster than the
-* sink, so a latch flipped by a solver step cannot pull F past the threshold within the step
-xfh1  F   Q FH1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfh2  FH1 Q FH2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfh3  FH2 Q FH3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfh4  FH3 Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* sink, so a latch flipped by a solver step cannot pull F past the threshold within the step.
+* Only the top device is switched. With all four switched by Q, the inner nodes charged up
+* through leakage during the ramp and gave their channel charge to F at the set, lifting it
+* about 50 mV, back over the threshold. The lower three, always on, keep FH1 at VSS.
+xfh1  F   Q   FH1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfh2  FH1 VDD FH2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfh3  FH2 VDD FH3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfh4  FH3 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- Schmitt trigger on F: SETF = 1 only once F is below the low threshold
 xsch  F SETF VDD VSS header_schmitt

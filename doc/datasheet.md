@@ -100,15 +100,18 @@ I_r is a fraction of I_ref = (VDD - V_GS) / R_b, set by a high_po resistor acros
 A PMOS pair compares VDDA with VDDH - I_d R_off, and its output DET rises near 93 % of VDDH. DET
 does not set the PWR_OK latch directly. It starts a set filter: a node F on a MIM capacitor C_F
 of 0.25 pF, precharged to VDD, is discharged by I_F = 0.5 I_ref while DET is high, and a Schmitt
-trigger sets the latch once F falls below its low threshold V_SL (about 0.4 VDD). The hold is
+trigger sets the latch once F falls below its set threshold V_S. A keeper inside the Schmitt
+trigger holds its output low until F is below a plain inverter threshold placed under the
+Schmitt's own low threshold, so V_S is that inverter threshold (0.48 to 0.59 V over the
+corners) and SETF has exactly one value for every F. The hold is
 
-    t_hold = C_F (VDD - V_SL) / I_F
+    t_hold = C_F (VDD - V_S) / I_F
 
-about 210 ns at tt, and 145 to 345 ns over the corners. A DET pulse shorter than t_hold sets
-nothing, because F is precharged again as soon as DET falls, so a step or ringing on VDDA near
-the top of the ramp is ignored. Because F moves only by a bounded current, a simulator step of
-up to 20 ns cannot carry it past the threshold, and a keeper holds the latch reset while the
-Schmitt output SETF is 0. After the set, F is held low, so SETF keeps the latch set.
+A DET pulse shorter than t_hold sets nothing, because F is precharged again as soon as DET falls,
+so a step or ringing on VDDA near the top of the ramp is ignored. Because F moves only by a
+bounded current, a simulator step of up to 20 ns cannot carry it past the threshold, and a
+keeper holds the latch reset while the Schmitt output SETF is 0. After the set, F is held low,
+so SETF keeps the latch set.
 
 Setting the latch ends the ramp: the bias turns off, C_M is taken off the gate and preset to
 VDDH, and a weak pull-down takes the gate to VSS over 100 ns or more. No current flows in the

@@ -131,9 +131,10 @@ Each entry: what failed, where it was seen, the cause, and the fix now in the de
 
 ## header: false PWR_OK at 56 % of VDDH with a 5 ns step
 - Cause: with a 5 ns maximum step Newton set the ramp-done latch when the array cells resolved.
-- Fix: the ramp and loop benches use a 1 ns maximum step and method=gear (trapezoidal
-  integration made the supply currents alternate sign). A filter on the detector output, so
-  that no single step can set the latch, is not built yet.
+- Fix: a set filter between the detector and the latch (C_F discharged by 0.5 I_ref while DET
+  is high, a Schmitt trigger, a keeper on the latch's reset side), so that no single step can
+  set the latch. The ramp and loop benches are back at a 20 ns maximum step, with method=gear
+  (trapezoidal integration made the supply currents alternate sign). L2_CHECK
 
 ## loop bench: voided at ss, slow setting
 - Cause: PWR_OK is rightly still low when the first transient ends, and a crossing measure
@@ -148,10 +149,15 @@ Each entry: what failed, where it was seen, the cause, and the fix now in the de
 
 ## header: VDDA pulled below VSS as the ramp starts (open)
 - Seen: doc/powerup.png (powerup bench, tt, fast ramp): VDDA dips to about -80 mV near 0.5 us,
-  when PWR_EN rises and the clamp lets go, before the ramp lifts it.
-- Cause: not yet studied; the Miller capacitor's plate preset or the switch's gate charge
-  coupling onto VDDA as the clamp releases are the suspects.
-- Fix: none yet; the dip is within a diode drop, so no junction of the array conducts.
+  when PWR_EN rises and the clamp lets go, before the ramp lifts it. The ramp bench now prints
+  the lowest VDDA from PWR_EN rising to PWR_OK (vdda_min_mv) at every corner and setting:
+  DIP_FIGURES
+- Cause: once the clamp lets go, the sink pulls the gate, and the Miller plate with it, before
+  the switch conducts, and the floating VDDA follows through C_M / (C_M + C_L). At ss, -40 C the
+  switch threshold is higher and the dip lasts longer.
+- Fix: none yet. Presetting the gate alone leaves most of the dip, and presetting the plate
+  makes an uncontrolled VDDA jump, so neither is built. The dip stays within a diode drop, so
+  no junction of the array conducts.
 
 ## bitcell: power-up values move with temperature at the fast setting (flips, open)
 - Seen: the flip bench at tt, both mismatch samples (schematic; pull-ups pfet_01v8 0.42/0.20,
@@ -182,3 +188,58 @@ Each entry: what failed, where it was seen, the cause, and the fix now in the de
   the first circuit's runs (a 2 ns print step, which also capped the step, and a 6 us stop)
   gave 64 and 66 cells at the fast setting, against 63 and 78 here.
 - Fix: none yet; the flips row stays open.
+
+## ramp and loop benches: array cells metastable without mismatch
+- Seen: the ramp bench at tt, fast ramp, without mismatch and with every cell symmetric
+  (schematic, 20 ns maximum step): 2.7 mA from VDDH after PWR_OK against 6.5 nA with decided
+  cells, a bitline split of 0.02 mV in the reads against 1119 mV, t1090 2.24 us against 1.80 us,
+  and 161 CPU-s against about 90 CPU-s. A symmetric cell has no reason to leave its metastable
+  point, and there it draws crowbar current.
+- Fix: both benches give each cell and dummy a fixed offset on one pull-up, in a
+  checkerboard, standing in for the mismatch that these runs lack. 20 mV was not enough: a
+  later ramp run at tt, fast ramp, again drew 2.4 mA after PWR_OK, with PWR_OK 590 ns late
+  (hold 851 ns), because with 20 ns steps the implicit integration damps a cell's growth away
+  from its metastable point. At 60 mV the same run drew 7 nA. The ramp bench now fails above
+  1 uA after PWR_OK. The loop bench puts each
+  cell of its .op at the levels that the transient reads at mid-ramp (nodesets), and fails when
+  any cell of the .op differs from the transient by more than 10 % of VDDH.
+
+## header: Schmitt trigger set inside its hysteresis by a solver step
+- Seen: ramp bench at tt, slow ramp (schematic, 20 ns maximum step): PWR_OK rose at 7.820 us
+  with F at 0.795 V, above the Schmitt trigger's low threshold of 0.708 V, and SETF already
+  high. The same deck with three more nodes saved set at 7.841 us with F at 0.686 V.
+- Cause: while F is between the Schmitt trigger's two thresholds, SETF = 1 is a second
+  solution, and a long step can land on it. The latch's keeper does not help, since SETF itself
+  is wrong.
+- Fix: a keeper inside the Schmitt trigger holds SETF low until F is below a plain inverter
+  threshold (3/0.15 NMOS against 0.42/4 PMOS), so SETF has one value for every F. DC sweeps of
+  the two thresholds (schematic, each corner's supply and temperature):
+
+  | corner | Schmitt low threshold (V) | inverter threshold, now the set threshold (V) |
+  |---|---|---|
+  | tt | 0.709 | 0.541 |
+  | ss | 0.615 | 0.555 |
+  | ff | 0.739 | 0.593 |
+  | sf | 0.759 | 0.485 |
+  | fs | 0.675 | 0.585 |
+
+  The hold grows by the lower threshold, from about 220 to 267 ns at tt.
+
+## header: PWR_OK oscillated after the set
+- Seen: with the keeper above, the ramp bench at tt, fast ramp: 22 PWR_OK edges and 13 uA
+  after PWR_OK. F rose from 0.504 to 0.558 V within 6 ns of the set, over the new threshold,
+  so SETF fell and the latch's reset keeper cleared Q; the cycle repeated every 380 ns.
+- Cause: the hold stack on F (four 0.42/10 NMOS, all switched by Q) had its inner nodes
+  charged through leakage during the ramp, and at the set their channel charge went to F.
+  Before the keeper, the Schmitt trigger's hysteresis had hidden the 50 mV.
+- Fix: only the top device of the stack is switched; the lower three are always on and hold
+  the inner nodes at VSS, so turning the stack on draws F down. One PWR_OK edge and 6.7 nA
+  after PWR_OK on the same run.
+- Seen next, with the cell offsets at 60 mV (below): 3 PWR_OK edges at tt, fast ramp, and 5 at
+  tt, slow ramp (180 uA after PWR_OK), F at the set within 2 mV of the threshold.
+- Cause: F's precharge path was a Q-gated PMOS at VDD in series with a DET-gated PMOS at F. At
+  the set DET is parked low while Q is still rising, so the path conducted for a moment, and
+  the middle node's charge went to F as well.
+- Fix: the series pair is turned round and the device at F is gated by SETF, which is high
+  before the set parks DET. One PWR_OK edge at both settings at tt, F at the set 5 to 10 mV
+  under the threshold.
