@@ -22,7 +22,8 @@ build: cosim generated
 generated:
 	$(PYTHON) cells/gen_puf_array.py
 	$(PYTHON) benches/gen_rw.py
-	git diff --exit-code -- cells/puf_array.spice benches/current.sp benches/access.sp benches/leak.sp
+	$(PYTHON) benches/gen_loop_nodesets.py
+	git diff --exit-code -- cells/puf_array.spice benches/current.sp benches/access.sp benches/leak.sp benches/loop_nodesets.inc
 
 unit:
 	$(PYTHON) -m pytest -q tests

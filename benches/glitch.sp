@@ -111,10 +111,11 @@ if false_sets gt 0
   echo "Error: PWR_OK set by the step on VDDA"
 end
 echo "false_sets = $&false_sets"
-rusage time
 if fail gt 0
   echo "Error: glitch bench failed"
 end
+* print CPU time and peak memory
+shell echo usage: cpu_ticks `cut -d" " -f14,15 /proc/$$/stat` peak `grep VmHWM /proc/$$/status`
 .endc
 
 .end

@@ -32,93 +32,16 @@
 .option method=gear
 .nodeset v(xhdr.q)=0
 
-* cell states for the .op: each cell and dummy on the side that the offsets below give it
-* (Q low where the left pull-up is the weaker), at the levels that the transient reads at
-* mid-ramp (vqh and vql, set before the .op). Without these the .op can leave decided cells
-* at their metastable points, a load that the transient never shows.
-.param vqh={0.5*vdd}
-.param vql=0
-.nodeset v(xarr.xr0c0.q)={vql} v(xarr.xr0c0.qb)={vqh} v(xarr.xr0c1.q)={vqh} v(xarr.xr0c1.qb)={vql} v(xarr.xr0c2.q)={vql} v(xarr.xr0c2.qb)={vqh} v(xarr.xr0c3.q)={vqh} v(xarr.xr0c3.qb)={vql}
-+ v(xarr.xr0c4.q)={vql} v(xarr.xr0c4.qb)={vqh} v(xarr.xr0c5.q)={vqh} v(xarr.xr0c5.qb)={vql} v(xarr.xr0c6.q)={vql} v(xarr.xr0c6.qb)={vqh} v(xarr.xr0c7.q)={vqh} v(xarr.xr0c7.qb)={vql}
-+ v(xarr.xr0c8.q)={vql} v(xarr.xr0c8.qb)={vqh} v(xarr.xr0c9.q)={vqh} v(xarr.xr0c9.qb)={vql} v(xarr.xr0c10.q)={vql} v(xarr.xr0c10.qb)={vqh} v(xarr.xr0c11.q)={vqh} v(xarr.xr0c11.qb)={vql}
-+ v(xarr.xr0c12.q)={vql} v(xarr.xr0c12.qb)={vqh} v(xarr.xr0c13.q)={vqh} v(xarr.xr0c13.qb)={vql} v(xarr.xr0c14.q)={vql} v(xarr.xr0c14.qb)={vqh} v(xarr.xr0c15.q)={vqh} v(xarr.xr0c15.qb)={vql}
-+ v(xarr.xr1c0.q)={vqh} v(xarr.xr1c0.qb)={vql} v(xarr.xr1c1.q)={vql} v(xarr.xr1c1.qb)={vqh} v(xarr.xr1c2.q)={vqh} v(xarr.xr1c2.qb)={vql} v(xarr.xr1c3.q)={vql} v(xarr.xr1c3.qb)={vqh}
-+ v(xarr.xr1c4.q)={vqh} v(xarr.xr1c4.qb)={vql} v(xarr.xr1c5.q)={vql} v(xarr.xr1c5.qb)={vqh} v(xarr.xr1c6.q)={vqh} v(xarr.xr1c6.qb)={vql} v(xarr.xr1c7.q)={vql} v(xarr.xr1c7.qb)={vqh}
-+ v(xarr.xr1c8.q)={vqh} v(xarr.xr1c8.qb)={vql} v(xarr.xr1c9.q)={vql} v(xarr.xr1c9.qb)={vqh} v(xarr.xr1c10.q)={vqh} v(xarr.xr1c10.qb)={vql} v(xarr.xr1c11.q)={vql} v(xarr.xr1c11.qb)={vqh}
-+ v(xarr.xr1c12.q)={vqh} v(xarr.xr1c12.qb)={vql} v(xarr.xr1c13.q)={vql} v(xarr.xr1c13.qb)={vqh} v(xarr.xr1c14.q)={vqh} v(xarr.xr1c14.qb)={vql} v(xarr.xr1c15.q)={vql} v(xarr.xr1c15.qb)={vqh}
-+ v(xarr.xr2c0.q)={vql} v(xarr.xr2c0.qb)={vqh} v(xarr.xr2c1.q)={vqh} v(xarr.xr2c1.qb)={vql} v(xarr.xr2c2.q)={vql} v(xarr.xr2c2.qb)={vqh} v(xarr.xr2c3.q)={vqh} v(xarr.xr2c3.qb)={vql}
-+ v(xarr.xr2c4.q)={vql} v(xarr.xr2c4.qb)={vqh} v(xarr.xr2c5.q)={vqh} v(xarr.xr2c5.qb)={vql} v(xarr.xr2c6.q)={vql} v(xarr.xr2c6.qb)={vqh} v(xarr.xr2c7.q)={vqh} v(xarr.xr2c7.qb)={vql}
-+ v(xarr.xr2c8.q)={vql} v(xarr.xr2c8.qb)={vqh} v(xarr.xr2c9.q)={vqh} v(xarr.xr2c9.qb)={vql} v(xarr.xr2c10.q)={vql} v(xarr.xr2c10.qb)={vqh} v(xarr.xr2c11.q)={vqh} v(xarr.xr2c11.qb)={vql}
-+ v(xarr.xr2c12.q)={vql} v(xarr.xr2c12.qb)={vqh} v(xarr.xr2c13.q)={vqh} v(xarr.xr2c13.qb)={vql} v(xarr.xr2c14.q)={vql} v(xarr.xr2c14.qb)={vqh} v(xarr.xr2c15.q)={vqh} v(xarr.xr2c15.qb)={vql}
-+ v(xarr.xr3c0.q)={vqh} v(xarr.xr3c0.qb)={vql} v(xarr.xr3c1.q)={vql} v(xarr.xr3c1.qb)={vqh} v(xarr.xr3c2.q)={vqh} v(xarr.xr3c2.qb)={vql} v(xarr.xr3c3.q)={vql} v(xarr.xr3c3.qb)={vqh}
-+ v(xarr.xr3c4.q)={vqh} v(xarr.xr3c4.qb)={vql} v(xarr.xr3c5.q)={vql} v(xarr.xr3c5.qb)={vqh} v(xarr.xr3c6.q)={vqh} v(xarr.xr3c6.qb)={vql} v(xarr.xr3c7.q)={vql} v(xarr.xr3c7.qb)={vqh}
-+ v(xarr.xr3c8.q)={vqh} v(xarr.xr3c8.qb)={vql} v(xarr.xr3c9.q)={vql} v(xarr.xr3c9.qb)={vqh} v(xarr.xr3c10.q)={vqh} v(xarr.xr3c10.qb)={vql} v(xarr.xr3c11.q)={vql} v(xarr.xr3c11.qb)={vqh}
-+ v(xarr.xr3c12.q)={vqh} v(xarr.xr3c12.qb)={vql} v(xarr.xr3c13.q)={vql} v(xarr.xr3c13.qb)={vqh} v(xarr.xr3c14.q)={vqh} v(xarr.xr3c14.qb)={vql} v(xarr.xr3c15.q)={vql} v(xarr.xr3c15.qb)={vqh}
-+ v(xarr.xr4c0.q)={vql} v(xarr.xr4c0.qb)={vqh} v(xarr.xr4c1.q)={vqh} v(xarr.xr4c1.qb)={vql} v(xarr.xr4c2.q)={vql} v(xarr.xr4c2.qb)={vqh} v(xarr.xr4c3.q)={vqh} v(xarr.xr4c3.qb)={vql}
-+ v(xarr.xr4c4.q)={vql} v(xarr.xr4c4.qb)={vqh} v(xarr.xr4c5.q)={vqh} v(xarr.xr4c5.qb)={vql} v(xarr.xr4c6.q)={vql} v(xarr.xr4c6.qb)={vqh} v(xarr.xr4c7.q)={vqh} v(xarr.xr4c7.qb)={vql}
-+ v(xarr.xr4c8.q)={vql} v(xarr.xr4c8.qb)={vqh} v(xarr.xr4c9.q)={vqh} v(xarr.xr4c9.qb)={vql} v(xarr.xr4c10.q)={vql} v(xarr.xr4c10.qb)={vqh} v(xarr.xr4c11.q)={vqh} v(xarr.xr4c11.qb)={vql}
-+ v(xarr.xr4c12.q)={vql} v(xarr.xr4c12.qb)={vqh} v(xarr.xr4c13.q)={vqh} v(xarr.xr4c13.qb)={vql} v(xarr.xr4c14.q)={vql} v(xarr.xr4c14.qb)={vqh} v(xarr.xr4c15.q)={vqh} v(xarr.xr4c15.qb)={vql}
-+ v(xarr.xr5c0.q)={vqh} v(xarr.xr5c0.qb)={vql} v(xarr.xr5c1.q)={vql} v(xarr.xr5c1.qb)={vqh} v(xarr.xr5c2.q)={vqh} v(xarr.xr5c2.qb)={vql} v(xarr.xr5c3.q)={vql} v(xarr.xr5c3.qb)={vqh}
-+ v(xarr.xr5c4.q)={vqh} v(xarr.xr5c4.qb)={vql} v(xarr.xr5c5.q)={vql} v(xarr.xr5c5.qb)={vqh} v(xarr.xr5c6.q)={vqh} v(xarr.xr5c6.qb)={vql} v(xarr.xr5c7.q)={vql} v(xarr.xr5c7.qb)={vqh}
-+ v(xarr.xr5c8.q)={vqh} v(xarr.xr5c8.qb)={vql} v(xarr.xr5c9.q)={vql} v(xarr.xr5c9.qb)={vqh} v(xarr.xr5c10.q)={vqh} v(xarr.xr5c10.qb)={vql} v(xarr.xr5c11.q)={vql} v(xarr.xr5c11.qb)={vqh}
-+ v(xarr.xr5c12.q)={vqh} v(xarr.xr5c12.qb)={vql} v(xarr.xr5c13.q)={vql} v(xarr.xr5c13.qb)={vqh} v(xarr.xr5c14.q)={vqh} v(xarr.xr5c14.qb)={vql} v(xarr.xr5c15.q)={vql} v(xarr.xr5c15.qb)={vqh}
-+ v(xarr.xr6c0.q)={vql} v(xarr.xr6c0.qb)={vqh} v(xarr.xr6c1.q)={vqh} v(xarr.xr6c1.qb)={vql} v(xarr.xr6c2.q)={vql} v(xarr.xr6c2.qb)={vqh} v(xarr.xr6c3.q)={vqh} v(xarr.xr6c3.qb)={vql}
-+ v(xarr.xr6c4.q)={vql} v(xarr.xr6c4.qb)={vqh} v(xarr.xr6c5.q)={vqh} v(xarr.xr6c5.qb)={vql} v(xarr.xr6c6.q)={vql} v(xarr.xr6c6.qb)={vqh} v(xarr.xr6c7.q)={vqh} v(xarr.xr6c7.qb)={vql}
-+ v(xarr.xr6c8.q)={vql} v(xarr.xr6c8.qb)={vqh} v(xarr.xr6c9.q)={vqh} v(xarr.xr6c9.qb)={vql} v(xarr.xr6c10.q)={vql} v(xarr.xr6c10.qb)={vqh} v(xarr.xr6c11.q)={vqh} v(xarr.xr6c11.qb)={vql}
-+ v(xarr.xr6c12.q)={vql} v(xarr.xr6c12.qb)={vqh} v(xarr.xr6c13.q)={vqh} v(xarr.xr6c13.qb)={vql} v(xarr.xr6c14.q)={vql} v(xarr.xr6c14.qb)={vqh} v(xarr.xr6c15.q)={vqh} v(xarr.xr6c15.qb)={vql}
-+ v(xarr.xr7c0.q)={vqh} v(xarr.xr7c0.qb)={vql} v(xarr.xr7c1.q)={vql} v(xarr.xr7c1.qb)={vqh} v(xarr.xr7c2.q)={vqh} v(xarr.xr7c2.qb)={vql} v(xarr.xr7c3.q)={vql} v(xarr.xr7c3.qb)={vqh}
-+ v(xarr.xr7c4.q)={vqh} v(xarr.xr7c4.qb)={vql} v(xarr.xr7c5.q)={vql} v(xarr.xr7c5.qb)={vqh} v(xarr.xr7c6.q)={vqh} v(xarr.xr7c6.qb)={vql} v(xarr.xr7c7.q)={vql} v(xarr.xr7c7.qb)={vqh}
-+ v(xarr.xr7c8.q)={vqh} v(xarr.xr7c8.qb)={vql} v(xarr.xr7c9.q)={vql} v(xarr.xr7c9.qb)={vqh} v(xarr.xr7c10.q)={vqh} v(xarr.xr7c10.qb)={vql} v(xarr.xr7c11.q)={vql} v(xarr.xr7c11.qb)={vqh}
-+ v(xarr.xr7c12.q)={vqh} v(xarr.xr7c12.qb)={vql} v(xarr.xr7c13.q)={vql} v(xarr.xr7c13.qb)={vqh} v(xarr.xr7c14.q)={vqh} v(xarr.xr7c14.qb)={vql} v(xarr.xr7c15.q)={vql} v(xarr.xr7c15.qb)={vqh}
-+ v(xarr.xr8c0.q)={vql} v(xarr.xr8c0.qb)={vqh} v(xarr.xr8c1.q)={vqh} v(xarr.xr8c1.qb)={vql} v(xarr.xr8c2.q)={vql} v(xarr.xr8c2.qb)={vqh} v(xarr.xr8c3.q)={vqh} v(xarr.xr8c3.qb)={vql}
-+ v(xarr.xr8c4.q)={vql} v(xarr.xr8c4.qb)={vqh} v(xarr.xr8c5.q)={vqh} v(xarr.xr8c5.qb)={vql} v(xarr.xr8c6.q)={vql} v(xarr.xr8c6.qb)={vqh} v(xarr.xr8c7.q)={vqh} v(xarr.xr8c7.qb)={vql}
-+ v(xarr.xr8c8.q)={vql} v(xarr.xr8c8.qb)={vqh} v(xarr.xr8c9.q)={vqh} v(xarr.xr8c9.qb)={vql} v(xarr.xr8c10.q)={vql} v(xarr.xr8c10.qb)={vqh} v(xarr.xr8c11.q)={vqh} v(xarr.xr8c11.qb)={vql}
-+ v(xarr.xr8c12.q)={vql} v(xarr.xr8c12.qb)={vqh} v(xarr.xr8c13.q)={vqh} v(xarr.xr8c13.qb)={vql} v(xarr.xr8c14.q)={vql} v(xarr.xr8c14.qb)={vqh} v(xarr.xr8c15.q)={vqh} v(xarr.xr8c15.qb)={vql}
-+ v(xarr.xr9c0.q)={vqh} v(xarr.xr9c0.qb)={vql} v(xarr.xr9c1.q)={vql} v(xarr.xr9c1.qb)={vqh} v(xarr.xr9c2.q)={vqh} v(xarr.xr9c2.qb)={vql} v(xarr.xr9c3.q)={vql} v(xarr.xr9c3.qb)={vqh}
-+ v(xarr.xr9c4.q)={vqh} v(xarr.xr9c4.qb)={vql} v(xarr.xr9c5.q)={vql} v(xarr.xr9c5.qb)={vqh} v(xarr.xr9c6.q)={vqh} v(xarr.xr9c6.qb)={vql} v(xarr.xr9c7.q)={vql} v(xarr.xr9c7.qb)={vqh}
-+ v(xarr.xr9c8.q)={vqh} v(xarr.xr9c8.qb)={vql} v(xarr.xr9c9.q)={vql} v(xarr.xr9c9.qb)={vqh} v(xarr.xr9c10.q)={vqh} v(xarr.xr9c10.qb)={vql} v(xarr.xr9c11.q)={vql} v(xarr.xr9c11.qb)={vqh}
-+ v(xarr.xr9c12.q)={vqh} v(xarr.xr9c12.qb)={vql} v(xarr.xr9c13.q)={vql} v(xarr.xr9c13.qb)={vqh} v(xarr.xr9c14.q)={vqh} v(xarr.xr9c14.qb)={vql} v(xarr.xr9c15.q)={vql} v(xarr.xr9c15.qb)={vqh}
-+ v(xarr.xr10c0.q)={vql} v(xarr.xr10c0.qb)={vqh} v(xarr.xr10c1.q)={vqh} v(xarr.xr10c1.qb)={vql} v(xarr.xr10c2.q)={vql} v(xarr.xr10c2.qb)={vqh} v(xarr.xr10c3.q)={vqh} v(xarr.xr10c3.qb)={vql}
-+ v(xarr.xr10c4.q)={vql} v(xarr.xr10c4.qb)={vqh} v(xarr.xr10c5.q)={vqh} v(xarr.xr10c5.qb)={vql} v(xarr.xr10c6.q)={vql} v(xarr.xr10c6.qb)={vqh} v(xarr.xr10c7.q)={vqh} v(xarr.xr10c7.qb)={vql}
-+ v(xarr.xr10c8.q)={vql} v(xarr.xr10c8.qb)={vqh} v(xarr.xr10c9.q)={vqh} v(xarr.xr10c9.qb)={vql} v(xarr.xr10c10.q)={vql} v(xarr.xr10c10.qb)={vqh} v(xarr.xr10c11.q)={vqh} v(xarr.xr10c11.qb)={vql}
-+ v(xarr.xr10c12.q)={vql} v(xarr.xr10c12.qb)={vqh} v(xarr.xr10c13.q)={vqh} v(xarr.xr10c13.qb)={vql} v(xarr.xr10c14.q)={vql} v(xarr.xr10c14.qb)={vqh} v(xarr.xr10c15.q)={vqh} v(xarr.xr10c15.qb)={vql}
-+ v(xarr.xr11c0.q)={vqh} v(xarr.xr11c0.qb)={vql} v(xarr.xr11c1.q)={vql} v(xarr.xr11c1.qb)={vqh} v(xarr.xr11c2.q)={vqh} v(xarr.xr11c2.qb)={vql} v(xarr.xr11c3.q)={vql} v(xarr.xr11c3.qb)={vqh}
-+ v(xarr.xr11c4.q)={vqh} v(xarr.xr11c4.qb)={vql} v(xarr.xr11c5.q)={vql} v(xarr.xr11c5.qb)={vqh} v(xarr.xr11c6.q)={vqh} v(xarr.xr11c6.qb)={vql} v(xarr.xr11c7.q)={vql} v(xarr.xr11c7.qb)={vqh}
-+ v(xarr.xr11c8.q)={vqh} v(xarr.xr11c8.qb)={vql} v(xarr.xr11c9.q)={vql} v(xarr.xr11c9.qb)={vqh} v(xarr.xr11c10.q)={vqh} v(xarr.xr11c10.qb)={vql} v(xarr.xr11c11.q)={vql} v(xarr.xr11c11.qb)={vqh}
-+ v(xarr.xr11c12.q)={vqh} v(xarr.xr11c12.qb)={vql} v(xarr.xr11c13.q)={vql} v(xarr.xr11c13.qb)={vqh} v(xarr.xr11c14.q)={vqh} v(xarr.xr11c14.qb)={vql} v(xarr.xr11c15.q)={vql} v(xarr.xr11c15.qb)={vqh}
-+ v(xarr.xr12c0.q)={vql} v(xarr.xr12c0.qb)={vqh} v(xarr.xr12c1.q)={vqh} v(xarr.xr12c1.qb)={vql} v(xarr.xr12c2.q)={vql} v(xarr.xr12c2.qb)={vqh} v(xarr.xr12c3.q)={vqh} v(xarr.xr12c3.qb)={vql}
-+ v(xarr.xr12c4.q)={vql} v(xarr.xr12c4.qb)={vqh} v(xarr.xr12c5.q)={vqh} v(xarr.xr12c5.qb)={vql} v(xarr.xr12c6.q)={vql} v(xarr.xr12c6.qb)={vqh} v(xarr.xr12c7.q)={vqh} v(xarr.xr12c7.qb)={vql}
-+ v(xarr.xr12c8.q)={vql} v(xarr.xr12c8.qb)={vqh} v(xarr.xr12c9.q)={vqh} v(xarr.xr12c9.qb)={vql} v(xarr.xr12c10.q)={vql} v(xarr.xr12c10.qb)={vqh} v(xarr.xr12c11.q)={vqh} v(xarr.xr12c11.qb)={vql}
-+ v(xarr.xr12c12.q)={vql} v(xarr.xr12c12.qb)={vqh} v(xarr.xr12c13.q)={vqh} v(xarr.xr12c13.qb)={vql} v(xarr.xr12c14.q)={vql} v(xarr.xr12c14.qb)={vqh} v(xarr.xr12c15.q)={vqh} v(xarr.xr12c15.qb)={vql}
-+ v(xarr.xr13c0.q)={vqh} v(xarr.xr13c0.qb)={vql} v(xarr.xr13c1.q)={vql} v(xarr.xr13c1.qb)={vqh} v(xarr.xr13c2.q)={vqh} v(xarr.xr13c2.qb)={vql} v(xarr.xr13c3.q)={vql} v(xarr.xr13c3.qb)={vqh}
-+ v(xarr.xr13c4.q)={vqh} v(xarr.xr13c4.qb)={vql} v(xarr.xr13c5.q)={vql} v(xarr.xr13c5.qb)={vqh} v(xarr.xr13c6.q)={vqh} v(xarr.xr13c6.qb)={vql} v(xarr.xr13c7.q)={vql} v(xarr.xr13c7.qb)={vqh}
-+ v(xarr.xr13c8.q)={vqh} v(xarr.xr13c8.qb)={vql} v(xarr.xr13c9.q)={vql} v(xarr.xr13c9.qb)={vqh} v(xarr.xr13c10.q)={vqh} v(xarr.xr13c10.qb)={vql} v(xarr.xr13c11.q)={vql} v(xarr.xr13c11.qb)={vqh}
-+ v(xarr.xr13c12.q)={vqh} v(xarr.xr13c12.qb)={vql} v(xarr.xr13c13.q)={vql} v(xarr.xr13c13.qb)={vqh} v(xarr.xr13c14.q)={vqh} v(xarr.xr13c14.qb)={vql} v(xarr.xr13c15.q)={vql} v(xarr.xr13c15.qb)={vqh}
-+ v(xarr.xr14c0.q)={vql} v(xarr.xr14c0.qb)={vqh} v(xarr.xr14c1.q)={vqh} v(xarr.xr14c1.qb)={vql} v(xarr.xr14c2.q)={vql} v(xarr.xr14c2.qb)={vqh} v(xarr.xr14c3.q)={vqh} v(xarr.xr14c3.qb)={vql}
-+ v(xarr.xr14c4.q)={vql} v(xarr.xr14c4.qb)={vqh} v(xarr.xr14c5.q)={vqh} v(xarr.xr14c5.qb)={vql} v(xarr.xr14c6.q)={vql} v(xarr.xr14c6.qb)={vqh} v(xarr.xr14c7.q)={vqh} v(xarr.xr14c7.qb)={vql}
-+ v(xarr.xr14c8.q)={vql} v(xarr.xr14c8.qb)={vqh} v(xarr.xr14c9.q)={vqh} v(xarr.xr14c9.qb)={vql} v(xarr.xr14c10.q)={vql} v(xarr.xr14c10.qb)={vqh} v(xarr.xr14c11.q)={vqh} v(xarr.xr14c11.qb)={vql}
-+ v(xarr.xr14c12.q)={vql} v(xarr.xr14c12.qb)={vqh} v(xarr.xr14c13.q)={vqh} v(xarr.xr14c13.qb)={vql} v(xarr.xr14c14.q)={vql} v(xarr.xr14c14.qb)={vqh} v(xarr.xr14c15.q)={vqh} v(xarr.xr14c15.qb)={vql}
-+ v(xarr.xr15c0.q)={vqh} v(xarr.xr15c0.qb)={vql} v(xarr.xr15c1.q)={vql} v(xarr.xr15c1.qb)={vqh} v(xarr.xr15c2.q)={vqh} v(xarr.xr15c2.qb)={vql} v(xarr.xr15c3.q)={vql} v(xarr.xr15c3.qb)={vqh}
-+ v(xarr.xr15c4.q)={vqh} v(xarr.xr15c4.qb)={vql} v(xarr.xr15c5.q)={vql} v(xarr.xr15c5.qb)={vqh} v(xarr.xr15c6.q)={vqh} v(xarr.xr15c6.qb)={vql} v(xarr.xr15c7.q)={vql} v(xarr.xr15c7.qb)={vqh}
-+ v(xarr.xr15c8.q)={vqh} v(xarr.xr15c8.qb)={vql} v(xarr.xr15c9.q)={vql} v(xarr.xr15c9.qb)={vqh} v(xarr.xr15c10.q)={vqh} v(xarr.xr15c10.qb)={vql} v(xarr.xr15c11.q)={vql} v(xarr.xr15c11.qb)={vqh}
-+ v(xarr.xr15c12.q)={vqh} v(xarr.xr15c12.qb)={vql} v(xarr.xr15c13.q)={vql} v(xarr.xr15c13.qb)={vqh} v(xarr.xr15c14.q)={vqh} v(xarr.xr15c14.qb)={vql} v(xarr.xr15c15.q)={vql} v(xarr.xr15c15.qb)={vqh}
-+ v(xarr.xdt0.q)={vql} v(xarr.xdt0.qb)={vqh} v(xarr.xdt1.q)={vql} v(xarr.xdt1.qb)={vqh} v(xarr.xdt2.q)={vql} v(xarr.xdt2.qb)={vqh} v(xarr.xdt3.q)={vql} v(xarr.xdt3.qb)={vqh}
-+ v(xarr.xdt4.q)={vql} v(xarr.xdt4.qb)={vqh} v(xarr.xdt5.q)={vql} v(xarr.xdt5.qb)={vqh} v(xarr.xdt6.q)={vql} v(xarr.xdt6.qb)={vqh} v(xarr.xdt7.q)={vql} v(xarr.xdt7.qb)={vqh}
-+ v(xarr.xdt8.q)={vql} v(xarr.xdt8.qb)={vqh} v(xarr.xdt9.q)={vql} v(xarr.xdt9.qb)={vqh} v(xarr.xdt10.q)={vql} v(xarr.xdt10.qb)={vqh} v(xarr.xdt11.q)={vql} v(xarr.xdt11.qb)={vqh}
-+ v(xarr.xdt12.q)={vql} v(xarr.xdt12.qb)={vqh} v(xarr.xdt13.q)={vql} v(xarr.xdt13.qb)={vqh} v(xarr.xdt14.q)={vql} v(xarr.xdt14.qb)={vqh} v(xarr.xdt15.q)={vql} v(xarr.xdt15.qb)={vqh}
-+ v(xarr.xdb0.q)={vqh} v(xarr.xdb0.qb)={vql} v(xarr.xdb1.q)={vqh} v(xarr.xdb1.qb)={vql} v(xarr.xdb2.q)={vqh} v(xarr.xdb2.qb)={vql} v(xarr.xdb3.q)={vqh} v(xarr.xdb3.qb)={vql}
-+ v(xarr.xdb4.q)={vqh} v(xarr.xdb4.qb)={vql} v(xarr.xdb5.q)={vqh} v(xarr.xdb5.qb)={vql} v(xarr.xdb6.q)={vqh} v(xarr.xdb6.qb)={vql} v(xarr.xdb7.q)={vqh} v(xarr.xdb7.qb)={vql}
-+ v(xarr.xdb8.q)={vqh} v(xarr.xdb8.qb)={vql} v(xarr.xdb9.q)={vqh} v(xarr.xdb9.qb)={vql} v(xarr.xdb10.q)={vqh} v(xarr.xdb10.qb)={vql} v(xarr.xdb11.q)={vqh} v(xarr.xdb11.qb)={vql}
-+ v(xarr.xdb12.q)={vqh} v(xarr.xdb12.qb)={vql} v(xarr.xdb13.q)={vqh} v(xarr.xdb13.qb)={vql} v(xarr.xdb14.q)={vqh} v(xarr.xdb14.qb)={vql} v(xarr.xdb15.q)={vqh} v(xarr.xdb15.qb)={vql}
-+ v(xarr.xdl0.q)={vql} v(xarr.xdl0.qb)={vqh} v(xarr.xdl1.q)={vql} v(xarr.xdl1.qb)={vqh} v(xarr.xdl2.q)={vql} v(xarr.xdl2.qb)={vqh} v(xarr.xdl3.q)={vql} v(xarr.xdl3.qb)={vqh}
-+ v(xarr.xdl4.q)={vql} v(xarr.xdl4.qb)={vqh} v(xarr.xdl5.q)={vql} v(xarr.xdl5.qb)={vqh} v(xarr.xdl6.q)={vql} v(xarr.xdl6.qb)={vqh} v(xarr.xdl7.q)={vql} v(xarr.xdl7.qb)={vqh}
-+ v(xarr.xdl8.q)={vql} v(xarr.xdl8.qb)={vqh} v(xarr.xdl9.q)={vql} v(xarr.xdl9.qb)={vqh} v(xarr.xdl10.q)={vql} v(xarr.xdl10.qb)={vqh} v(xarr.xdl11.q)={vql} v(xarr.xdl11.qb)={vqh}
-+ v(xarr.xdl12.q)={vql} v(xarr.xdl12.qb)={vqh} v(xarr.xdl13.q)={vql} v(xarr.xdl13.qb)={vqh} v(xarr.xdl14.q)={vql} v(xarr.xdl14.qb)={vqh} v(xarr.xdl15.q)={vql} v(xarr.xdl15.qb)={vqh}
-+ v(xarr.xdl16.q)={vql} v(xarr.xdl16.qb)={vqh} v(xarr.xdl17.q)={vql} v(xarr.xdl17.qb)={vqh} v(xarr.xdr0.q)={vqh} v(xarr.xdr0.qb)={vql} v(xarr.xdr1.q)={vqh} v(xarr.xdr1.qb)={vql}
-+ v(xarr.xdr2.q)={vqh} v(xarr.xdr2.qb)={vql} v(xarr.xdr3.q)={vqh} v(xarr.xdr3.qb)={vql} v(xarr.xdr4.q)={vqh} v(xarr.xdr4.qb)={vql} v(xarr.xdr5.q)={vqh} v(xarr.xdr5.qb)={vql}
-+ v(xarr.xdr6.q)={vqh} v(xarr.xdr6.qb)={vql} v(xarr.xdr7.q)={vqh} v(xarr.xdr7.qb)={vql} v(xarr.xdr8.q)={vqh} v(xarr.xdr8.qb)={vql} v(xarr.xdr9.q)={vqh} v(xarr.xdr9.qb)={vql}
-+ v(xarr.xdr10.q)={vqh} v(xarr.xdr10.qb)={vql} v(xarr.xdr11.q)={vqh} v(xarr.xdr11.qb)={vql} v(xarr.xdr12.q)={vqh} v(xarr.xdr12.qb)={vql} v(xarr.xdr13.q)={vqh} v(xarr.xdr13.qb)={vql}
-+ v(xarr.xdr14.q)={vqh} v(xarr.xdr14.qb)={vql} v(xarr.xdr15.q)={vqh} v(xarr.xdr15.qb)={vql} v(xarr.xdr16.q)={vqh} v(xarr.xdr16.qb)={vql} v(xarr.xdr17.q)={vqh} v(xarr.xdr17.qb)={vql}
+* cell states for the .op: the cells fall in two groups by the pull-up that the offsets
+* below weaken (group a: the left one), and each group's storage nodes are set at the mean
+* levels that the transient reads in that group at mid-ramp (va_q and the rest, set before
+* the .op). Without these the .op can leave decided cells at their metastable points, a load
+* that the transient never shows.
+.param va_q=0
+.param va_qb={0.5*vdd}
+.param vb_q={0.5*vdd}
+.param vb_qb=0
+.include loop_nodesets.inc
 
 vvdd  vdd  0 {vdd}
 vvddh vddh 0 {vdd}
@@ -178,50 +101,32 @@ set fail = 0
 save v(vdda) v(vddh) v(xhdr.g) i(vvddh) v(pwr_ok) v(xhdr.ramp) i(vima) i(vamm) v(xhdr.m) v(xhdr.mz)
 
 * ---- cell offsets
-* This bench runs without mismatch, and a symmetric cell then has no reason to leave its
-* metastable point: it stays there through the ramp, draws crowbar current from VDDA and
-* slows the solver. The offsets stand in for mismatch so that the header sees decided cells.
-* Each cell and dummy gets 60 mV (about two sigma_b) more threshold on one pull-up, on top
-* of the corner's own delvto: the left one on cells with r + c even, the right one elsewhere.
-* 20 mV was too little: with 20 ns steps the implicit integration damps a cell's growth away
-* from its metastable point, and some runs kept every cell there through PWR_OK.
-foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    set side = xpr
-    let odd = $r + $c - 2*floor(($r + $c)/2)
-    if odd eq 0
-      set side = xpl
-    end
-    let dv = @m.xarr.xr{$r}c{$c}.{$side}.msky130_fd_pr__pfet_01v8[delvto] - 0.06
-    alter @m.xarr.xr{$r}c{$c}.{$side}.msky130_fd_pr__pfet_01v8[delvto] = $&dv
-  end
-  let dv = @m.xarr.xdt{$r}.xpl.msky130_fd_pr__pfet_01v8[delvto] - 0.06
-  alter @m.xarr.xdt{$r}.xpl.msky130_fd_pr__pfet_01v8[delvto] = $&dv
-  let dv = @m.xarr.xdb{$r}.xpr.msky130_fd_pr__pfet_01v8[delvto] - 0.06
-  alter @m.xarr.xdb{$r}.xpr.msky130_fd_pr__pfet_01v8[delvto] = $&dv
-end
-foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
-  let dv = @m.xarr.xdl{$r}.xpl.msky130_fd_pr__pfet_01v8[delvto] - 0.06
-  alter @m.xarr.xdl{$r}.xpl.msky130_fd_pr__pfet_01v8[delvto] = $&dv
-  let dv = @m.xarr.xdr{$r}.xpr.msky130_fd_pr__pfet_01v8[delvto] - 0.06
-  alter @m.xarr.xdr{$r}.xpr.msky130_fd_pr__pfet_01v8[delvto] = $&dv
-end
+.include cell_offsets.inc
 let dvcheck = @m.xarr.xr0c0.xpl.msky130_fd_pr__pfet_01v8[delvto]
 echo "cell (0, 0) left pull-up delvto: $&dvcheck"
 
-* cell list, and their storage nodes saved
-set cells = ( )
+* cell lists by group, as in benches/gen_loop_nodesets.py, and their storage nodes saved
+set cellsa = ( )
+set cellsb = ( )
 foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    set cells = ( $cells xr{$r}c{$c} )
+    let odd = $r + $c - 2*floor(($r + $c)/2)
+    if odd eq 0
+      set cellsa = ( $cellsa xr{$r}c{$c} )
+    else
+      set cellsb = ( $cellsb xr{$r}c{$c} )
+    end
   end
-end
-foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  set cells = ( $cells xdt{$c} xdb{$c} )
+  set cellsa = ( $cellsa xdt{$r} )
+  set cellsb = ( $cellsb xdb{$r} )
 end
 foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
-  set cells = ( $cells xdl{$r} xdr{$r} )
+  set cellsa = ( $cellsa xdl{$r} )
+  set cellsb = ( $cellsb xdr{$r} )
 end
+set cells = ( $cellsa $cellsb )
+* group a: 128 cells, the top dummy row and the left dummy column
+set na = 162
 set ncell = 324
 foreach n $cells
   save v(xarr.{$n}.q) v(xarr.{$n}.qb)
@@ -263,25 +168,35 @@ let vgmid = v(xhdr.g)[kmid]
 let vamid = v(vdda)[kmid]
 let tmid = time[kmid]
 
-* cell states: Q - QB, and the mean levels of the higher and the lower storage node, which
-* the .op's nodesets take
-let dqtr = vector($ncell)*0
-let qsum = vector($ncell)*0
+* cell states: Q - QB of every cell, and the mean Q and QB of each group for the nodesets
+let qtr = vector($ncell)*0
+let qbtr = vector($ncell)*0
 let k = 0
 foreach n $cells
-  let dqtr[k] = v(xarr.{$n}.q)[kmid] - v(xarr.{$n}.qb)[kmid]
-  let qsum[k] = v(xarr.{$n}.q)[kmid] + v(xarr.{$n}.qb)[kmid]
+  let qtr[k] = v(xarr.{$n}.q)[kmid]
+  let qbtr[k] = v(xarr.{$n}.qb)[kmid]
   let k = k + 1
 end
-let vqh = mean(qsum + abs(dqtr))/2
-let vql = mean(qsum - abs(dqtr))/2
-echo "cell_high_v = $&vqh"
-echo "cell_low_v = $&vql"
+let dqtr = qtr - qbtr
+let ka = $na - 1
+let kb = $na
+let kn = $ncell - 1
+let va_q = mean(qtr[0,ka])
+let va_qb = mean(qbtr[0,ka])
+let vb_q = mean(qtr[kb,kn])
+let vb_qb = mean(qbtr[kb,kn])
+echo "cells_a_q_v = $&va_q"
+echo "cells_a_qb_v = $&va_qb"
+echo "cells_b_q_v = $&vb_q"
+echo "cells_b_qb_v = $&vb_qb"
 let tran_cells_undecided = mean(abs(dqtr) lt 0.5*vamid)*$ncell
 echo "tran_cells_undecided = $&tran_cells_undecided"
 set tplot = $curplot
-set vqh_s = "$&vqh"
-set vql_s = "$&vql"
+set undecided_s = "$&tran_cells_undecided"
+set vaq_s = "$&va_q"
+set vaqb_s = "$&va_qb"
+set vbq_s = "$&vb_q"
+set vbqb_s = "$&vb_qb"
 
 * slope over +-50 ns about mid-ramp
 let ts1 = tmid - 50n
@@ -311,13 +226,21 @@ set dv_s = "$&dv4060"
 set vdd_s = "$&vdd_v"
 
 * ---- 2. operating point with the mid-ramp levels imposed (sink in place, PWR_EN high)
-* The reset that loads the cell levels into the nodesets also clears the offsets. The .op
-* does not need them: the nodesets put each cell on the side that the offsets chose.
 set vamid_s = "$&vamid"
 set vgmid_s = "$&vgmid"
-alterparam vqh = $vqh_s
-alterparam vql = $vql_s
+alterparam va_q = $vaq_s
+alterparam va_qb = $vaqb_s
+alterparam vb_q = $vbq_s
+alterparam vb_qb = $vbqb_s
 reset
+* The reset clears the offsets: set them again where the transient's cells are decided.
+* Where the nodesets alone do not converge, ngspice falls back to gmin stepping, which drops
+* them, and at ff that left every cell at its metastable point. Stepping down from there, the
+* offsets lead each cell to its side. Cells still undecided at mid-ramp are nearer their
+* metastable point than any decided state, so they go without the offsets.
+if $undecided_s eq 0
+.include cell_offsets.inc
+end
 alter rima = 1e-3
 alter rimg = 1e-3
 alter vima dc = $vamid_s
@@ -442,7 +365,6 @@ if f180 > 0
   echo "gm_db = $&gm_db"
 end
 
-rusage time
 if $fail > 0
   echo "Error: loop bench failed"
 end

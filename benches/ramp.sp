@@ -133,34 +133,7 @@ save @m.xhdr.xns.msky130_fd_pr__nfet_01v8[id] @m.xhdr.xnf.msky130_fd_pr__nfet_01
 let fail = 0
 
 * ---- cell offsets
-* This bench runs without mismatch, and a symmetric cell then has no reason to leave its
-* metastable point: it stays there through the ramp, draws crowbar current from VDDA and
-* slows the solver. The offsets stand in for mismatch so that the header sees decided cells.
-* Each cell and dummy gets 60 mV (about two sigma_b) more threshold on one pull-up, on top
-* of the corner's own delvto: the left one on cells with r + c even, the right one elsewhere.
-* 20 mV was too little: with 20 ns steps the implicit integration damps a cell's growth away
-* from its metastable point, and some runs kept every cell there through PWR_OK.
-foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    set side = xpr
-    let odd = $r + $c - 2*floor(($r + $c)/2)
-    if odd eq 0
-      set side = xpl
-    end
-    let dv = @m.xarr.xr{$r}c{$c}.{$side}.msky130_fd_pr__pfet_01v8[delvto] - 0.06
-    alter @m.xarr.xr{$r}c{$c}.{$side}.msky130_fd_pr__pfet_01v8[delvto] = $&dv
-  end
-  let dv = @m.xarr.xdt{$r}.xpl.msky130_fd_pr__pfet_01v8[delvto] - 0.06
-  alter @m.xarr.xdt{$r}.xpl.msky130_fd_pr__pfet_01v8[delvto] = $&dv
-  let dv = @m.xarr.xdb{$r}.xpr.msky130_fd_pr__pfet_01v8[delvto] - 0.06
-  alter @m.xarr.xdb{$r}.xpr.msky130_fd_pr__pfet_01v8[delvto] = $&dv
-end
-foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
-  let dv = @m.xarr.xdl{$r}.xpl.msky130_fd_pr__pfet_01v8[delvto] - 0.06
-  alter @m.xarr.xdl{$r}.xpl.msky130_fd_pr__pfet_01v8[delvto] = $&dv
-  let dv = @m.xarr.xdr{$r}.xpr.msky130_fd_pr__pfet_01v8[delvto] - 0.06
-  alter @m.xarr.xdr{$r}.xpr.msky130_fd_pr__pfet_01v8[delvto] = $&dv
-end
+.include cell_offsets.inc
 let dvcheck = @m.xarr.xr0c0.xpl.msky130_fd_pr__pfet_01v8[delvto]
 echo "cell (0, 0) left pull-up delvto: $&dvcheck"
 
@@ -368,7 +341,6 @@ if iq_ok_na > 1000
   echo "Error: more than 1 uA after PWR_OK: undecided cells, or a header still switching"
   let fail = 1
 end
-rusage time
 if fail > 0
   echo "Error: ramp bench failed"
 end

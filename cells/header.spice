@@ -125,17 +125,13 @@ xfpq  F SETF FP VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 * sink: 4/4 as xnda and xndb (0.5 I_ref), switched at F so that F shares no charge at DET rise
 xfs   F DET FS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfm   FS NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* C_F: 11 x 11 um MIM, about 0.25 pF: hold about 210 ns at tt, 145 ns at ff
+* C_F: 11 x 11 um MIM, about 0.25 pF: hold about 270 ns at tt, 186 ns at ff
 xcf   F VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-* hold F low after the set: four 0.42/10 in series (0.42/40, about 2 uA), no faster than the
-* sink, so a latch flipped by a solver step cannot pull F past the threshold within the step.
-* Only the top device is switched. With all four switched by Q, the inner nodes charged up
-* through leakage during the ramp and gave their channel charge to F at the set, lifting it
-* about 50 mV, back over the threshold. The lower three, always on, keep FH1 at VSS.
-xfh1  F   Q   FH1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfh2  FH1 VDD FH2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfh3  FH2 VDD FH3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfh4  FH3 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* hold F low after the set: a short 0.42/0.15 device, so that turning it on couples little
+* charge into F. A 0.42/10 stack here coupled the rise of Q through its gate area onto F,
+* about 45 mV at ff, back over the set threshold: SETF fell and the reset keeper cleared the
+* latch again. A fast hold is safe because the reset keeper allows Q = 1 only once SETF is 1.
+xfh   F Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- Schmitt trigger on F: SETF = 1 only once F is below the low threshold
 xsch  F SETF VDD VSS header_schmitt

@@ -44,7 +44,7 @@ section.
      - high
      - loop bench imposes mid-ramp levels from the ramp transient and breaks the loop with a
        Tian probe
-     - header_stability row; open at sf and tt slow (L4)
+     - header_stability row; open at fs slow (L4)
    * - R6 clr-pwren-crowbar
      - CLR and PWR_EN high together: 512 PMOS into grounded bitlines
      - high
@@ -115,21 +115,22 @@ section.
      - PWR_OK set at 56 % of VDDH with a 5 ns step
      - high
      - current-integrating set filter with a hold of 100 ns or more, keeper on the latch
-     - ramp bench: 1 ns against a larger step, glitch case at every corner
+     - ramp bench: 1 ns against 20 ns at tt (shown); glitch case at every corner (met)
    * - L3 vdda-below-vss
      - VDDA dips to -80 mV as the ramp starts
      - medium
      - open: the plate preset as proposed gives an uncontrolled jump instead (review below)
-     - ramp bench prints the VDDA minimum after PWR_EN rises
+     - ramp bench prints the VDDA minimum after PWR_EN rises (-26 to -175 mV)
    * - L4 loop-op-undecided
      - .op leaves cells metastable: no unity crossing at sf
      - high
-     - open: the .op is to hold each cell as the transient has it
+     - the .op holds each cell as the transient has it (nodesets from the transient, offsets
+       set again); open at fs slow, where the cells are still resolving at mid-ramp
      - header_stability at all ten runs
    * - L5 ramp-controlled
      - at sf the ramp may be set by the switch, not I_r/C_M
      - medium
-     - open: slope ratio printed by the ramp bench
+     - slope ratio printed by the ramp bench: 0.79 to 1.01
      - ramp bench at every corner
    * - L6 header-bench-cost
      - 82 and 49 CPU-min for ten ramp and ten loop runs at 1 ns
@@ -154,7 +155,8 @@ section.
    * - L10 generated-decks
      - 1,131 generated lines of PWL, repeated probe lists
      - low
-     - decks a page each; the macro's probes are two loops
+     - decks a page each; the macro's probes are two loops; the loop bench's nodesets and
+       the cell offsets in includes
      - open for current.sp, access.sp, leak.sp
    * - L11 macro-budget
      - 190 to 280 steps a clocked cycle, 25 a stopped cycle

@@ -107,11 +107,12 @@ corners) and SETF has exactly one value for every F. The hold is
 
     t_hold = C_F (VDD - V_S) / I_F
 
-A DET pulse shorter than t_hold sets nothing, because F is precharged again as soon as DET falls,
-so a step or ringing on VDDA near the top of the ramp is ignored. Because F moves only by a
-bounded current, a simulator step of up to 20 ns cannot carry it past the threshold, and a
-keeper holds the latch reset while the Schmitt output SETF is 0. After the set, F is held low,
-so SETF keeps the latch set.
+about 270 ns at tt and 186 to 387 ns over the corners. A DET pulse shorter than t_hold sets
+nothing, because F is precharged again as soon as DET falls, so a step or ringing on VDDA near
+the top of the ramp is ignored. Because F moves only by a bounded current, a simulator step of
+up to 20 ns cannot carry it past the threshold, and a keeper holds the latch reset while the
+Schmitt output SETF is 0. After the set, a short NMOS pulls F to VSS within a few ns, so SETF
+keeps the latch set.
 
 Setting the latch ends the ramp: the bias turns off, C_M is taken off the gate and preset to
 VDDH, and a weak pull-down takes the gate to VSS over 100 ns or more. No current flows in the
@@ -120,21 +121,50 @@ once a replica finger of the switch sees it off does the clamp pull VDDA to VSS.
 
 ## Header: ramp and loop at every corner
 
-From the whole sign-off run (`make test`; benches ramp and loop, schematic, the array as load).
-t1090 is VDDA from 10 to 90 percent; PWR_OK edges count rises and falls while PWR_EN is high;
-the droop is VDDA's lowest point below VDDH in pulsed 50 MHz reads after PWR_OK.
+Each row is one run of each bench at one corner and setting, on the schematic, with the array
+as load and no mismatch samples: `signoff sim signoff/subpuf.toml ramp --corner C --at rsel=R`
+gives t1090, the slope ratio, the lowest VDDA and the idle current; the same command with
+`loop` gives the phase margin and the loop gain, and with `glitch` the glitch case. The CPU
+seconds are read from each run's usage line. In the ramp and loop benches each cell carries a
+60 mV pull-up offset in place of mismatch.
 
-| corner | t1090 fast (us) | t1090 slow (us) | PWR_OK edges | read droop (mV) | phase margin fast / slow (deg) |
-|---|---|---|---|---|---|
-| tt 1.8 V 27 C | 1.80 | 5.05 | 1 | 22.3 | 101.7 / refused: .op current 1.31 x (C_L + C_M) dV/dt |
-| ss 1.62 V -40 C | 2.26 | 6.51 | 1 | 13.7 | 52.3 / 66.9 |
-| ff 1.98 V -40 C | 1.39 | 3.97 | 1 | 33.2 | 98.5 / 104.0 |
-| sf 1.98 V 85 C | 1.68 | 4.63 | 1 | 29.1 | no unity crossing / no unity crossing |
-| fs 1.62 V -40 C | 1.98 | 5.84 | 1 | 15.7 | 91.6 / 96.4 |
+- t1090: VDDA from 10 to 90 % of VDDH (ramp_time, 1 to 10 us).
+- Phase margin: the Miller loop at mid-ramp, broken by a Tian probe (header_stability, at
+  least 45 deg). The loop gain at 1 kHz is printed beside it.
+- Slope ratio: the VDDA slope at 50 % of VDDH over I_r / C_M, near 1 while the loop sets the
+  ramp.
+- Lowest VDDA: from PWR_EN rising to PWR_OK, the dip as the clamp lets go.
+- Idle current: header and idle array from VDD and VDDH after PWR_OK (the bench fails above
+  1 uA).
 
-The loop misses at sf and at tt slow are open (signoff/pending, header_stability); the droop at
-ff is above its 30 mV budget, with about 2.5 times the precharge charge that the architecture
-assumes in the bench's read load (to be calibrated against the macro).
+| corner | setting | t1090 (us) | phase margin (deg) | loop gain at 1 kHz (dB) | slope ratio | lowest VDDA (mV) | idle current (nA) | CPU s ramp / loop / glitch |
+|---|---|---|---|---|---|---|---|---|
+| tt (1.8 V, 27 C) | fast (rsel=0) | 1.80 | 94.8 | 9.3 | 0.93 | -82 | 6.8 | 101 / 59 / 0.7 |
+| tt (1.8 V, 27 C) | slow (rsel=1) | 5.05 | 96.4 | 10.3 | 0.89 | -67 | 6.7 | 104 / 69 / 1.1 |
+| ss (1.62 V, -40 C) | fast (rsel=0) | 2.26 | 52.3 | 12.4 | 0.94 | -167 | 4.2 | 69 / 87 / 0.9 |
+| ss (1.62 V, -40 C) | slow (rsel=1) | 6.51 | 67.0 | 13.4 | 0.96 | -175 | 3.8 | 77 / 92 / 1.1 |
+| ff (1.98 V, -40 C) | fast (rsel=0) | 1.39 | 98.3 | -0.1 | 0.82 | -101 | 6.1 | 109 / 170 / 0.8 |
+| ff (1.98 V, -40 C) | slow (rsel=1) | 3.97 | 99.5 | 2.4 | 1.01 | -91 | 5.9 | 145 / 172 / 1.2 |
+| sf (1.98 V, 85 C) | fast (rsel=0) | 1.68 | 95.1 | 11.5 | 0.89 | -40 | 37.9 | 89 / 53 / 0.7 |
+| sf (1.98 V, 85 C) | slow (rsel=1) | 4.63 | 96.3 | 12.1 | 0.89 | -26 | 39.3 | 102 / 62 / 1.1 |
+| fs (1.62 V, -40 C) | fast (rsel=0) | 1.98 | 91.4 | 8.2 | 0.93 | -135 | 3.9 | 86 / 65 / 1.0 |
+| fs (1.62 V, -40 C) | slow (rsel=1) | 5.84 | refused (96.2) | 8.9 | 0.79 | -124 | 3.4 | 87 / 75 / 1.2 |
+
+Every ramp run sets PWR_OK exactly once, and no glitch run (a 0.3 V, 20 ns step on VDDA at 85 %
+of the ramp) sets it at all. ramp_time is met at all ten runs, 1.39 to 6.51 us. header_stability
+is met at nine runs, 52.3 deg at ss fast being the lowest. At fs slow the loop bench refuses the
+run: the array's cells are still resolving at mid-ramp, and the .op switch current is
+1.37 times (C_L + C_M) dV/dt. The figure printed there, 96.2 deg, is not a result. The slope
+ratio stays within 0.79 to 1.01, so the loop sets the ramp at every corner. The loop gain at
+1 kHz is only -0.1 to 13.4 dB, lowest at ff, where the switch's own gm / gds is about 6 in the
+.op. The dip below VSS as the ramp starts reaches -175 mV at ss and is open
+(doc/failures.md). In the pulsed 50 MHz reads after PWR_OK, VDDA droops 33.2 mV below VDDH at
+ff against a 30 mV budget (14 to 29 mV elsewhere), with about 2.5 times the precharge charge
+that the architecture assumes in the bench's read load.
+
+The 20 ns maximum step of these benches does not set PWR_OK: the ramp bench at tt, fast
+setting, run once with a 1 ns maximum step (`--at tmax=1e-9`, a check outside the
+configuration) gives the same t1090 and PWR_OK 0.1 % later (3.428 against 3.425 us).
 
 ## Column: one bitline pair at 50 MHz timing
 

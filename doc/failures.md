@@ -134,24 +134,40 @@ Each entry: what failed, where it was seen, the cause, and the fix now in the de
 - Fix: a set filter between the detector and the latch (C_F discharged by 0.5 I_ref while DET
   is high, a Schmitt trigger, a keeper on the latch's reset side), so that no single step can
   set the latch. The ramp and loop benches are back at a 20 ns maximum step, with method=gear
-  (trapezoidal integration made the supply currents alternate sign). L2_CHECK
+  (trapezoidal integration made the supply currents alternate sign).
+- Shown: the ramp bench at tt, fast ramp, run once with a 1 ns maximum step as a check outside
+  the configuration (`signoff sim signoff/subpuf.toml ramp --corner tt --at rsel=0 --at
+  tmax=1e-9`, schematic), against the configured 20 ns run: t1090 1.799 us in both, PWR_OK at
+  3.428 us against 3.425 us (0.1 %), hold 270.8 ns against 270.0 ns, one PWR_OK edge in both,
+  334 CPU-s against 101 CPU-s. The glitch bench (a 0.3 V, 20 ns step on VDDA at 85 % of the
+  ramp) sets no PWR_OK at any of the five corners and two settings.
 
 ## loop bench: voided at ss, slow setting
 - Cause: PWR_OK is rightly still low when the first transient ends, and a crossing measure
   looking for it found nothing. Fix: the bench reads the PWR_OK level at the 60 % point.
 
-## loop bench: no unity crossing at sf, fast setting (open)
+## loop bench: no unity crossing at sf, fast setting
 - Seen: gain -5.3 dB at 1 kHz, and the .op switch current 0.79 of (C_L + C_M) dV/dt.
-- Cause: not confirmed. The array draws 21 uA in the .op (2 uA at tt): without mismatch the
-  operating point may leave the cells at their undecided point, loading VDDA as the resolved
-  cells of the transient do not. To be checked: cell voltages in the .op, then a resolved
-  start by nodeset in the bench, or more loop gain.
+- Cause: the .op left the array's cells at their metastable points (21 uA into the array, 2 uA
+  at tt), a load on VDDA that the decided cells of the transient do not show.
+- Fix: the loop bench holds every cell of its .op as the transient has it at mid-ramp (next
+  entries). At sf the transient's cells are decided, the .op draws 9 nA into the array, and the
+  loop crosses unity at 2.7 MHz with 95.1 deg of phase margin and 11.5 dB of gain at 1 kHz.
 
 ## header: VDDA pulled below VSS as the ramp starts (open)
 - Seen: doc/powerup.png (powerup bench, tt, fast ramp): VDDA dips to about -80 mV near 0.5 us,
   when PWR_EN rises and the clamp lets go, before the ramp lifts it. The ramp bench now prints
-  the lowest VDDA from PWR_EN rising to PWR_OK (vdda_min_mv) at every corner and setting:
-  DIP_FIGURES
+  the lowest VDDA from PWR_EN rising to PWR_OK (vdda_min_mv) at every corner and setting
+  (`signoff sim signoff/subpuf.toml ramp --corner C --at rsel=R`, schematic, no mismatch):
+
+  | corner | fast, rsel=0 (mV) | slow, rsel=1 (mV) |
+  |---|---|---|
+  | tt, 1.8 V, 27 C | -82 | -67 |
+  | ss, 1.62 V, -40 C | -167 | -175 |
+  | ff, 1.98 V, -40 C | -101 | -91 |
+  | sf, 1.98 V, 85 C | -40 | -26 |
+  | fs, 1.62 V, -40 C | -135 | -124 |
+
 - Cause: once the clamp lets go, the sink pulls the gate, and the Miller plate with it, before
   the switch conducts, and the floating VDDA follows through C_M / (C_M + C_L). At ss, -40 C the
   switch threshold is higher and the dip lasts longer.
@@ -204,6 +220,35 @@ Each entry: what failed, where it was seen, the cause, and the fix now in the de
   cell of its .op at the levels that the transient reads at mid-ramp (nodesets), and fails when
   any cell of the .op differs from the transient by more than 10 % of VDDH.
 
+## loop bench: .op cells at their metastable points at ff despite the nodesets
+- Seen: loop bench at ff, slow ramp (schematic): every cell decided in the transient at
+  mid-ramp (0 and 0.995 V), but in the .op each cell had Q = QB (op_cells_unlike 324, 0.6 uA
+  into the array). The bench refused the run.
+- Cause: at ff the .op with the nodesets did not converge directly, and ngspice's fallback,
+  gmin stepping, drops the nodesets. The offsets had been cleared by the reset before the .op,
+  so every cell was symmetric and stayed at its metastable point.
+- Fix: the bench sets the offsets again after the reset (one include, benches/cell_offsets.inc,
+  for both benches), so gmin stepping leads each cell to the side that the offsets favour.
+  The nodesets now take each group's levels from the transient, so a group that resolved the
+  other way is still matched. The same run then gave op_cells_unlike 0 and 1.6 nA into the
+  array.
+- Seen next: at ff, fast ramp, the transient's cells are still resolving at mid-ramp (Q and QB
+  at 0.32 and 0.50 V), and with the offsets the .op decided every cell, 0.82 V away from the
+  transient. The bench now sets the offsets again only where every cell of the transient is
+  decided. An undecided cell is nearer its metastable point than either decided state, so the
+  .op leaves it there (0.17 V from the transient at ff, fast ramp).
+
+## loop bench: refused at fs, slow setting (open)
+- Seen: loop bench at fs, slow ramp (schematic): the .op switch current is 1.37 times
+  (C_L + C_M) dV/dt (3.10 against 2.27 uA), and every cell of the .op is 0.31 V from the
+  transient, where Q - QB is 0.31 V at a VDDA of 0.81 V and still growing. The bench refuses
+  the run, though it prints 96.2 deg of phase margin.
+- Cause: not confirmed. The cells are resolving at the instant that the .op copies, so no DC
+  state of the array is near the transient's. What carries the other 0.83 uA of the .op's
+  switch current is not known.
+- Fix: none yet. To be checked: the switch current of the transient itself at mid-ramp,
+  against the .op's, and the array current in both.
+
 ## header: Schmitt trigger set inside its hysteresis by a solver step
 - Seen: ramp bench at tt, slow ramp (schematic, 20 ns maximum step): PWR_OK rose at 7.820 us
   with F at 0.795 V, above the Schmitt trigger's low threshold of 0.708 V, and SETF already
@@ -243,3 +288,14 @@ Each entry: what failed, where it was seen, the cause, and the fix now in the de
 - Fix: the series pair is turned round and the device at F is gated by SETF, which is high
   before the set parks DET. One PWR_OK edge at both settings at tt, F at the set 5 to 10 mV
   under the threshold.
+- Seen next, at the other corners (ramp bench, fast ramp, schematic, 20 ns maximum step): 32
+  PWR_OK edges and 71 uA after PWR_OK at ff, 28 edges and 20 uA at sf; 13 edges at ff, slow
+  ramp. A run of the ff deck with more nodes saved showed F at 0.565 V when SETF rose, then
+  F rising to 0.610 V within 2 ns while Q rose, over the 0.59 V set threshold.
+- Cause: the switched top device of the hold stack (0.42/10, about 35 fF of gate) coupled the
+  rise of Q onto F through its gate, and its inner node FH1 jumped to 0.48 V with it. At tt
+  F was 10 mV under the threshold at the set, and the latch held.
+- Fix: the stack is replaced by one 0.42/0.15 NMOS, with 1/67 of the gate area. It pulls
+  F to VSS within a few ns. A fast hold is safe now, since the reset keeper allows Q = 1 only
+  once SETF is 1, and SETF has one value for every F. Ramp bench at ff, fast ramp: one PWR_OK
+  edge, 6.1 nA after PWR_OK.
