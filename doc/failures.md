@@ -243,11 +243,14 @@ Each entry: what failed, where it was seen, the cause, and the fix now in the de
   (C_L + C_M) dV/dt (3.10 against 2.27 uA), and every cell of the .op is 0.31 V from the
   transient, where Q - QB is 0.31 V at a VDDA of 0.81 V and still growing. The bench refuses
   the run, though it prints 96.2 deg of phase margin.
-- Cause: not confirmed. The cells are resolving at the instant that the .op copies, so no DC
-  state of the array is near the transient's. What carries the other 0.83 uA of the .op's
-  switch current is not known.
-- Fix: none yet. To be checked: the switch current of the transient itself at mid-ramp,
-  against the .op's, and the array current in both.
+- Cause: the cells are resolving at the instant that the .op copies, so no DC state of the
+  array is near the transient's. A copy of the run that printed the transient's own currents at
+  that instant (not kept) found 3.09 uA through the switch, the .op's current within 0.3 %, of
+  which 0.68 uA went into the resolving cells (0.04 uA in the .op). The switch's operating
+  point is right; (C_L + C_M) dV/dt leaves out the array's resolution current, and the .op's
+  array is not the transient's.
+- Fix: none yet. The loop needs its figure at an instant where the cells are decided, or an
+  array load in the .op that matches the resolving cells.
 
 ## header: Schmitt trigger set inside its hysteresis by a solver step
 - Seen: ramp bench at tt, slow ramp (schematic, 20 ns maximum step): PWR_OK rose at 7.820 us
