@@ -7,15 +7,16 @@
 *      charges, C_L + C_M = (charge from VDDH less the detector's bias) / (0.8 VDDH);
 *   2. imposes those two levels in an .op through 1 MH inductors (open in AC) with the ramp
 *      sink in place and PWR_EN high, and fails unless the .op switch current equals
-*      (C_L + C_M) dV/dt within 20 %;
+*      (C_L + C_M) dV/dt within 20 % and every array cell holds the state that the transient
+*      gives it at mid-ramp;
 *   3. breaks the loop at the nulling resistor xrz (plate M -> MZ, on the loop's only path
 *      back to the gate) with a Tian probe: the series voltage injection vt is made as its
 *      exact equivalent, a current vt / R_z across xrz (R_z read in the .op from a 1 uA DC
 *      test current), and the shunt current injection into MZ; the return ratio is
 *        T = -1 / (1 - 1/X),  X = 2 (ip1 v2 - v1 ip2) + v1 + ip2
 *      (ip: probe current MZ -> M, v: voltage at MZ; run 1 voltage, run 2 current injection);
-* Figures: pm_deg, ugf_mhz, gm_db (if the phase reaches -180 degrees below 1 GHz),
-* op_current_ratio, and the levels and currents behind them.
+* Figures: pm_deg, loop_gain_1khz_db, ugf_mhz, gm_db (if the phase reaches -180 degrees
+* below 1 GHz), op_current_ratio, op_cells_unlike, and the levels and currents behind them.
 
 .include ../cells/header.spice
 .include ../cells/puf_array.spice
@@ -25,8 +26,22 @@
 * first transient: past 50 % of VDDH at every corner of the setting
 .param tstop1={ton + 4u + 6u*rsel}
 .csparam tstop1c={tstop1}
+* maximum step as in the ramp bench
+.param tmax=20n
+.csparam tmaxc={tmax}
 .option method=gear
 .nodeset v(xhdr.q)=0
+
+* cell states for the .op: the cells fall in two groups by the pull-up that the offsets
+* below weaken (group a: the left one), and each group's storage nodes are set at the mean
+* levels that the transient reads in that group at mid-ramp (va_q and the rest, set before
+* the .op). Without these the .op can leave decided cells at their metastable points, a load
+* that the transient never shows.
+.param va_q=0
+.param va_qb={0.5*vdd}
+.param vb_q={0.5*vdd}
+.param vb_qb=0
+.include loop_nodesets.inc
 
 vvdd  vdd  0 {vdd}
 vvddh vddh 0 {vdd}
@@ -84,7 +99,40 @@ set num_threads=1
 * values carried from one analysis (plot) to the next as shell variables
 set fail = 0
 save v(vdda) v(vddh) v(xhdr.g) i(vvddh) v(pwr_ok) v(xhdr.ramp) i(vima) i(vamm) v(xhdr.m) v(xhdr.mz)
-tran 0.2n $&tstop1c 0 1n
+
+* ---- cell offsets
+.include cell_offsets.inc
+let dvcheck = @m.xarr.xr0c0.xpl.msky130_fd_pr__pfet_01v8[delvto]
+echo "cell (0, 0) left pull-up delvto: $&dvcheck"
+
+* cell lists by group, as in benches/gen_loop_nodesets.py, and their storage nodes saved
+set cellsa = ( )
+set cellsb = ( )
+foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let odd = $r + $c - 2*floor(($r + $c)/2)
+    if odd eq 0
+      set cellsa = ( $cellsa xr{$r}c{$c} )
+    else
+      set cellsb = ( $cellsb xr{$r}c{$c} )
+    end
+  end
+  set cellsa = ( $cellsa xdt{$r} )
+  set cellsb = ( $cellsb xdb{$r} )
+end
+foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
+  set cellsa = ( $cellsa xdl{$r} )
+  set cellsb = ( $cellsb xdr{$r} )
+end
+set cells = ( $cellsa $cellsb )
+* group a: 128 cells, the top dummy row and the left dummy column
+set na = 162
+set ncell = 324
+foreach n $cells
+  save v(xarr.{$n}.q) v(xarr.{$n}.qb)
+end
+
+tran 0.2n $&tstop1c 0 $&tmaxc
 let vdd_v = v(vddh)[0]
 echo "vddh = $&vdd_v"
 
@@ -110,10 +158,46 @@ if pok60 > vdd_v*0.5
   echo "Error: PWR_OK set before mid-ramp"
   set fail = 1
 end
-let vgmid = 0
-let vamid = 0
-meas tran vgmid find v(xhdr.g) at=$&tmid
-meas tran vamid find v(vdda) at=$&tmid
+
+* gate and VDDA levels, and the cell states below, all at the first time point past
+* mid-ramp: a solved point, so that the .op sees one instant of the transient. Levels
+* interpolated between steps of 20 ns can be a few mV off, and the switch is in
+* subthreshold, where 6 mV on the gate is 25 % of its current.
+let kmid = mean(time lt tmid)*length(time)
+let vgmid = v(xhdr.g)[kmid]
+let vamid = v(vdda)[kmid]
+let tmid = time[kmid]
+
+* cell states: Q - QB of every cell, and the mean Q and QB of each group for the nodesets
+let qtr = vector($ncell)*0
+let qbtr = vector($ncell)*0
+let k = 0
+foreach n $cells
+  let qtr[k] = v(xarr.{$n}.q)[kmid]
+  let qbtr[k] = v(xarr.{$n}.qb)[kmid]
+  let k = k + 1
+end
+let dqtr = qtr - qbtr
+let ka = $na - 1
+let kb = $na
+let kn = $ncell - 1
+let va_q = mean(qtr[0,ka])
+let va_qb = mean(qbtr[0,ka])
+let vb_q = mean(qtr[kb,kn])
+let vb_qb = mean(qbtr[kb,kn])
+echo "cells_a_q_v = $&va_q"
+echo "cells_a_qb_v = $&va_qb"
+echo "cells_b_q_v = $&vb_q"
+echo "cells_b_qb_v = $&vb_qb"
+let tran_cells_undecided = mean(abs(dqtr) lt 0.5*vamid)*$ncell
+echo "tran_cells_undecided = $&tran_cells_undecided"
+set tplot = $curplot
+set undecided_s = "$&tran_cells_undecided"
+set vaq_s = "$&va_q"
+set vaqb_s = "$&va_qb"
+set vbq_s = "$&vb_q"
+set vbqb_s = "$&vb_qb"
+
 * slope over +-50 ns about mid-ramp
 let ts1 = tmid - 50n
 let ts2 = tmid + 50n
@@ -142,10 +226,25 @@ set dv_s = "$&dv4060"
 set vdd_s = "$&vdd_v"
 
 * ---- 2. operating point with the mid-ramp levels imposed (sink in place, PWR_EN high)
+set vamid_s = "$&vamid"
+set vgmid_s = "$&vgmid"
+alterparam va_q = $vaq_s
+alterparam va_qb = $vaqb_s
+alterparam vb_q = $vbq_s
+alterparam vb_qb = $vbqb_s
+reset
+* The reset clears the offsets: set them again where the transient's cells are decided.
+* Where the nodesets alone do not converge, ngspice falls back to gmin stepping, which drops
+* them, and at ff that left every cell at its metastable point. Stepping down from there, the
+* offsets lead each cell to its side. Cells still undecided at mid-ramp are nearer their
+* metastable point than any decided state, so they go without the offsets.
+if $undecided_s eq 0
+.include cell_offsets.inc
+end
 alter rima = 1e-3
 alter rimg = 1e-3
-alter vima dc = $&vamid
-alter vimg dc = $&vgmid
+alter vima dc = $vamid_s
+alter vimg dc = $vgmid_s
 alter vpeop dc = $&vdd_v
 alter itv dc = 1u
 op
@@ -178,6 +277,36 @@ if op_current_ratio < 0.8 | op_current_ratio > 1.2
   echo "Error: .op switch current is not (C_L + C_M) dV/dt within 20 %"
   set fail = 1
 end
+* every cell as the transient has it at mid-ramp, within 10 % of VDDH
+let dqop = vector($ncell)*0
+let k = 0
+foreach n $cells
+  let dqop[k] = v(xarr.{$n}.q) - v(xarr.{$n}.qb)
+  let k = k + 1
+end
+let dqtr = {$tplot}.dqtr
+if length(dqtr) ne $ncell
+  echo "Error: the transient's cell states are missing"
+  set fail = 1
+  let dqtr = dqop + vdd_v
+end
+let dqdev = abs(dqop - dqtr)
+let op_cells_unlike = mean(dqdev gt 0.1*vdd_v)*$ncell
+let op_cell_dev_mv = vecmax(dqdev)*1000
+echo "op_cells_unlike = $&op_cells_unlike"
+echo "op_cell_dev_mv = $&op_cell_dev_mv"
+if op_cells_unlike > 0
+  echo "Error: the .op holds cells unlike the transient at mid-ramp"
+  set fail = 1
+end
+
+* switch intrinsic gain: with the array's cells decided, the switch's own output
+* conductance is the main load on VDDA below the loop's first pole
+let gm_sw = @m.xhdr.xsw.msky130_fd_pr__pfet_01v8[gm]
+let gds_sw = @m.xhdr.xsw.msky130_fd_pr__pfet_01v8[gds]
+let switch_gm_gds = gm_sw/gds_sw
+echo "switch_gm_gds = $&switch_gm_gds"
+
 * R_z, as the 1 uA test current sees it (it returns through xrz: M has no other DC path)
 let rz = (v(xhdr.mz) - v(xhdr.m))/1u
 let rz_kohm = rz*1e-3
