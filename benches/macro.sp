@@ -11,6 +11,7 @@
 .csparam tres={tres}
 .csparam tck={tck}
 .csparam tstop={tstop}
+.csparam tmax={rsel > 0.5 ? 2n : 1n}
 .csparam vdd_v={vdd}
 
 * supplies
@@ -104,8 +105,10 @@ foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   end
 end
 
-* 20 ns at most: a clocked cycle sets its own steps, the ramp needs no finer
-tran 0.1n $&tstop 0 20n
+* Cap the step by the setting. A cell deciding on the ramp loses its mismatch to longer
+* steps: a balanced cell came out of 20 ns steps as if it had 3 mV of pull-up offset at 27 C
+* and 51 mV at -40 C on the fast ramp (1 ns: 1.2 mV; slow ramp at 2 ns: 0.1 mV).
+tran 0.1n $&tstop 0 $&tmax
 let half = vdd_v/2
 echo "macro: level vdd $&vdd_v"
 

@@ -11,11 +11,12 @@
 *   WEN                      write enable pulse (to the write drivers)
 *   SAE                      sense enable (to the sense amplifiers), reads only
 *   PCH_B                    precharge, low = on (to the array)
-*   CLRI                     interlocked clear = CLR and not PWR_EN (to rowdec, write drivers)
+*   CLRI                     interlocked clear = CLR and not PWR_EN (to rowdec)
+*   BLH                      bitline hold, not PWR_EN within the precharge's off time (to the write drivers)
 *
 * Timing of one access (tt, 1.8 V, 27 C; GCLK rise = 0):
 *   ACT   = GCLK and not D(GCLK, tACT)           0 .. about 3.3 ns, the access window
-*   PCH_B = ACT or WLEN or WLR or CLRI           precharge off from about 0.1 ns
+*   PCH_B = ACT or WLEN or WLR or not PWR_EN     precharge off from about 0.1 ns
 *   WLEN  = ACT and D(GCLK, t1)                   about 0.6 .. 3.3 ns: rises after precharge
 *                                                 is off and after the flops have settled
 *   SAE   = not WEQ and D(GCLK, tSAE)             about 1.8 ns until the clock's fall:
@@ -93,12 +94,26 @@ xb n1 Y  VDD VSS cg_inv wn=0.42 wp=0.42 lnl=0.8 lpl=0.5
 .ends cg_dly
 
 .subckt ctrl CLK CE WE ADDR0 ADDR1 ADDR2 ADDR3 CLR PWR_EN PWR_OK WLR
-+ A0 A1 A2 A3 GCLK WLEN WEN SAE PCH_B CLRI VDD VSS
++ A0 A1 A2 A3 GCLK WLEN WEN SAE PCH_B CLRI BLH VDD VSS
 
 * ---- clear interlock (R6): CLRI = CLR and not PWR_EN ----
 xcl1 PWR_EN pwrenb VDD VSS cg_inv
 xcl2 CLR pwrenb clrn VDD VSS cg_nand2
 xcl3 clrn CLRI VDD VSS cg_inv wn=0.84 wp=1.68
+
+* ---- bitline hold: BLH = not PWR_EN, inside the precharge's off time ----
+* The write drivers hold every bitline at VSS while PWR_EN is low, through the clear and its
+* release, so that the falling wordlines cannot leave a column's charge in its cells. The hold
+* lets go as PWR_EN rises, while VDDA is still clamped near 0 V and every wordline is low.
+xbh1 pwrenb holdn VDD VSS cg_inv
+xbh2 holdn hold VDD VSS cg_inv
+* Gate BLH with PCH_B and a delayed hold, so that it engages after the precharge is off and lets
+* go after PCH_B has fallen: otherwise PCH_B's edge kicks the floating bitlines apart (47 mV at
+* ff, -40 C), by the data in each write driver's latch.
+xbh3 hold holdd VDD VSS cg_dly
+xbh4 PCH_B holdd blhn VDD VSS cg_nand2
+* BLH drives 64 gates, four in each write driver, about 75 fF with wire
+xbh5 blhn BLH VDD VSS cg_inv wn=0.84 wp=1.68
 
 * ---- clock gate: EN = PWR_OK and CE, latched while CLK is low (R10) ----
 xck1 CLK clkb VDD VSS cg_inv
@@ -149,10 +164,10 @@ xsa2 saen SAE VDD VSS cg_inv wn=1.26 wp=2.52
 * WEN = WE and WLEN (16 write drivers)
 xwe1 weq WLEN wenn VDD VSS cg_nand2
 xwe2 wenn WEN VDD VSS cg_inv wn=1.26 wp=2.52
-* PCH_B = ACT or WLEN or WLR or CLRI: off during the access, on once the replica WL is low
+* PCH_B = ACT or WLEN or WLR or not PWR_EN: off during the access and the hold, on once the replica WL is low
 xpc1 act WLEN WLR pcn1 VDD VSS cg_nor3
 xpc2 pcn1 pcn1b VDD VSS cg_inv
-xpc3 pcn1b CLRI pcn2 VDD VSS cg_nor2
+xpc3 pcn1b hold pcn2 VDD VSS cg_nor2
 * PCH_B drives 48 precharge gates (about 40 fF with wire)
 xpc4 pcn2 PCH_B VDD VSS cg_inv wn=1.26 wp=2.52
 .ends ctrl

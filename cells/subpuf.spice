@@ -25,7 +25,7 @@
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 PWR_EN RSEL CLR PWR_OK
 xhdr VDDH VDDA PWR_EN RSEL PWR_OK VDD VSS header
 xctl CLK CE WE ADDR0 ADDR1 ADDR2 ADDR3 CLR PWR_EN PWR_OK WLR
-+ A0 A1 A2 A3 GCLK WLEN WEN SAE PCH_B CLRI VDD VSS ctrl
++ A0 A1 A2 A3 GCLK WLEN WEN SAE PCH_B CLRI BLH VDD VSS ctrl
 xrdc A0 A1 A2 A3 WLEN CLRI WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WLR VDD VSS rowdec
 xarr WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
@@ -47,24 +47,24 @@ xsa12 BL12 BLB12 SAE Q12 VDD VSS sense_amp
 xsa13 BL13 BLB13 SAE Q13 VDD VSS sense_amp
 xsa14 BL14 BLB14 SAE Q14 VDD VSS sense_amp
 xsa15 BL15 BLB15 SAE Q15 VDD VSS sense_amp
-xwd0 D0 GCLK WEN CLRI BL0 BLB0 VDD VSS write_driver
-xwd1 D1 GCLK WEN CLRI BL1 BLB1 VDD VSS write_driver
-xwd2 D2 GCLK WEN CLRI BL2 BLB2 VDD VSS write_driver
-xwd3 D3 GCLK WEN CLRI BL3 BLB3 VDD VSS write_driver
-xwd4 D4 GCLK WEN CLRI BL4 BLB4 VDD VSS write_driver
-xwd5 D5 GCLK WEN CLRI BL5 BLB5 VDD VSS write_driver
-xwd6 D6 GCLK WEN CLRI BL6 BLB6 VDD VSS write_driver
-xwd7 D7 GCLK WEN CLRI BL7 BLB7 VDD VSS write_driver
-xwd8 D8 GCLK WEN CLRI BL8 BLB8 VDD VSS write_driver
-xwd9 D9 GCLK WEN CLRI BL9 BLB9 VDD VSS write_driver
-xwd10 D10 GCLK WEN CLRI BL10 BLB10 VDD VSS write_driver
-xwd11 D11 GCLK WEN CLRI BL11 BLB11 VDD VSS write_driver
-xwd12 D12 GCLK WEN CLRI BL12 BLB12 VDD VSS write_driver
-xwd13 D13 GCLK WEN CLRI BL13 BLB13 VDD VSS write_driver
-xwd14 D14 GCLK WEN CLRI BL14 BLB14 VDD VSS write_driver
-xwd15 D15 GCLK WEN CLRI BL15 BLB15 VDD VSS write_driver
+xwd0 D0 GCLK WEN BLH BL0 BLB0 VDD VSS write_driver
+xwd1 D1 GCLK WEN BLH BL1 BLB1 VDD VSS write_driver
+xwd2 D2 GCLK WEN BLH BL2 BLB2 VDD VSS write_driver
+xwd3 D3 GCLK WEN BLH BL3 BLB3 VDD VSS write_driver
+xwd4 D4 GCLK WEN BLH BL4 BLB4 VDD VSS write_driver
+xwd5 D5 GCLK WEN BLH BL5 BLB5 VDD VSS write_driver
+xwd6 D6 GCLK WEN BLH BL6 BLB6 VDD VSS write_driver
+xwd7 D7 GCLK WEN BLH BL7 BLB7 VDD VSS write_driver
+xwd8 D8 GCLK WEN BLH BL8 BLB8 VDD VSS write_driver
+xwd9 D9 GCLK WEN BLH BL9 BLB9 VDD VSS write_driver
+xwd10 D10 GCLK WEN BLH BL10 BLB10 VDD VSS write_driver
+xwd11 D11 GCLK WEN BLH BL11 BLB11 VDD VSS write_driver
+xwd12 D12 GCLK WEN BLH BL12 BLB12 VDD VSS write_driver
+xwd13 D13 GCLK WEN BLH BL13 BLB13 VDD VSS write_driver
+xwd14 D14 GCLK WEN BLH BL14 BLB14 VDD VSS write_driver
+xwd15 D15 GCLK WEN BLH BL15 BLB15 VDD VSS write_driver
 xwld WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
-+ PCH_B SAE WEN GCLK CLRI VSS wireloads
++ PCH_B SAE WEN GCLK CLRI BLH VSS wireloads
 .ends subpuf

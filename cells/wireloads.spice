@@ -1,6 +1,6 @@
 * wireloads: estimated wire capacitance on the block port nets of subpuf, before layout.
 *
-* Ports: WL0..WL15 BL0..BL15 BLB0..BLB15 PCH_B SAE WEN GCLK CLRI VSS.
+* Ports: WL0..WL15 BL0..BL15 BLB0..BLB15 PCH_B SAE WEN GCLK CLRI BLH VSS.
 * Estimates from the floorplan of the subpuf architecture (array with dummies and precharge
 * within 90 x 90 um; cell pitch about 2.2 um across a row and 2.6 um along a column) at
 * about 0.15 fF/um for minimum metal 1 or 2 over the array:
@@ -9,10 +9,11 @@
 *   PCH_B      across 16 columns, 40 um + 20 um from ctrl            ->  9 fF
 *   SAE, WEN   across 16 sense amplifiers / write drivers, 60 um     ->  9 fF
 *   GCLK       to 16 write-driver flops and ctrl, 80 um              -> 12 fF
-*   CLRI       to rowdec and 16 write drivers, 100 um                -> 15 fF
+*   CLRI       to rowdec, 30 um                                      ->  5 fF
+*   BLH        to 16 write drivers, 100 um                           -> 15 fF
 * The array's loads go once the array is drawn and extracted.
 
-.subckt wireloads WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 PCH_B SAE WEN GCLK CLRI VSS
+.subckt wireloads WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 PCH_B SAE WEN GCLK CLRI BLH VSS
 cwl0 WL0 VSS 7f
 cwl1 WL1 VSS 7f
 cwl2 WL2 VSS 7f
@@ -65,5 +66,6 @@ cpch PCH_B VSS 9f
 csae SAE VSS 9f
 cwen WEN VSS 9f
 cgclk GCLK VSS 12f
-cclri CLRI VSS 15f
+cclri CLRI VSS 5f
+cblh BLH VSS 15f
 .ends wireloads

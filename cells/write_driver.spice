@@ -4,7 +4,7 @@
 * about 0.45 mA, so the bitline is at VSS in about 0.1 ns, before the wordline is up, and about
 * 30 mV stay on it against the cell's access and pull-up path: the write margin is the cell's own.
 
-.subckt write_driver D GCLK WEN CLRI BL BLB VDD VSS
+.subckt write_driver D GCLK WEN HOLD BL BLB VDD VSS
 * clock buffers: local clean edges for the latch's transmission gates
 xc1p  ckb  GCLK VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xc1n  ckb  GCLK VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -23,18 +23,18 @@ xi2n  dq   dqb  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 xm2n  m    ck   dq   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm2p  m    ckb  dq   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* AOI21 for BLB: ablb = not ((WEN and dq) or CLRI); series NMOS 0.84 for equal drive
+* AOI21 for BLB: ablb = not ((WEN and dq) or HOLD); series NMOS 0.84 for equal drive
 xa1n1 ablb WEN  na1  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xa1n2 na1  dq   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xa1n3 ablb CLRI VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa1p1 pa1  CLRI VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xa1n3 ablb HOLD VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xa1p1 pa1  HOLD VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xa1p2 ablb WEN  pa1  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xa1p3 ablb dq   pa1  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* AOI21 for BL: abl = not ((WEN and dqb) or CLRI)
+* AOI21 for BL: abl = not ((WEN and dqb) or HOLD)
 xa2n1 abl  WEN  na2  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xa2n2 na2  dqb  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xa2n3 abl  CLRI VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa2p1 pa2  CLRI VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xa2n3 abl  HOLD VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xa2p1 pa2  HOLD VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xa2p2 abl  WEN  pa2  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xa2p3 abl  dqb  pa2  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 

@@ -225,3 +225,19 @@ at ss slow (15 times the ramp rate) and the switch draws 449 uA at ff, and t1090
 ss, 828 uA at ff). Outcome: the filter is built with both fixes; the plate preset is not built,
 and L3 and L14 stay open. The abort bench is to include a 60 ns PWR_EN low pulse at ss and ff
 with the peak VDDH current printed.
+
+Bitline hold. The proposal held every bitline at VSS through the write drivers from PWR_EN rising
+until PWR_OK, with the precharge off, to stop columns' floating bitlines from biasing their
+cells during the ramp. One reader worked it on a scratch copy of the macro. Findings: the clear's
+release still let falling wordlines kick the floating bitlines and write a column's charge into
+its cells (fix: hold while PWR_EN is low, so through the clear and its release); releasing the
+hold at PWR_OK precharges 32 bitlines at once, with a VDDA dip of 190 mV at ss, an event that
+the macro bench stepped over with 20 ns steps (fix: release the hold as PWR_EN rises, while
+VDDA is near 0 V); the other benches kept modelling the old state. A second read of the variant
+(BLH = not PWR_EN) measured each cell's Q - QB at 0.6 us (mean -0.08 and -0.13 mV against -1.4
+and +5.8 mV before), found no contention at PWR_EN rising or at an abort mid-ramp (VDDH peak
+192 uA at ff, -40 C), and found the release order of hold and precharge corner-dependent (fix:
+BLH is gated by PCH_B and a delayed hold, so the hold engages after the precharge is off and
+lets go after PCH_B has fallen). Outcome: built as the variant with that gate. The data-dependent
+kick of the write drivers' own pull-downs at release (51 mV between BL0 and BLB0 at ff, -40 C)
+stays open (doc/failures.md).

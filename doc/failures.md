@@ -318,3 +318,31 @@ Each entry: what failed, where it was seen, the cause, and the fix now in the de
   F to VSS within a few ns. A fast hold is safe now, since the reset keeper allows Q = 1 only
   once SETF is 1, and SETF has one value for every F. Ramp bench at ff, fast ramp: one PWR_OK
   edge, 6.1 nA after PWR_OK.
+
+## macro bench: power-up values set by the solver's step and by the clear's release
+- Seen: the macro at tt, fast setting, both samples (schematic, 20 ns step cap) gave ones of
+  34.8 and 56.6 % (sample 1 under the 38 % limit), with 1 to 14 ones in a column of 16. The same
+  cells at the slow setting agreed in only 160 and 215 of 256. Saved waveforms of a run showed
+  three cells of different columns all at Q = VDDA through the ramp of sample 1, with 271
+  solver steps over the 2.7 us ramp.
+- Cause, first: the 20 ns step cap. A balanced cell comes out of 20 ns steps as if it had 3 mV of
+  pull-up offset at 27 C and 51 mV at -40 C (step bench), the same for every cell.
+- Cause, second: as CLR fell, the wordlines fell while the write drivers let go of the
+  bitlines. The falling wordlines kicked the floating bitlines to about -0.29 V, by a different
+  charge in each column, and the still-open access devices wrote it into the cells. Each cell's
+  Q - QB at 0.6 us, with VDDA still near 0 V (macro runs stopped there, tt, fast, both
+  samples): mean -1.4 and +5.8 mV, cell sd 11.9 and 11.6 mV.
+- Fix: the step is capped at 1 ns at the fast setting and 2 ns at the slow one, which gave ones
+  of 48.4 and 58.6 % at tt, fast. The write drivers now hold every bitline at VSS while PWR_EN
+  is low (BLH from ctrl), so the clear's release leaves no charge on them: Q - QB at 0.6 us has
+  a mean of -0.08 and -0.13 mV and a cell sd of 6.3 and 5.6 mV. With both, the macro at tt,
+  fast gives 0 wrong bits, ones of 45.3 and 49.2 %, and 4 to 11 ones a column
+  (`signoff sim signoff/subpuf.toml macro --corner tt --samples 2 --at rsel=0`, schematic,
+  14.3 CPU-min a run against a budget of 8).
+- Not kept: a hold until PWR_OK. Its release precharges 32 bitlines at once, VDDA dips by 190 mV
+  at ss, and with 20 ns steps over that event the cells of the macro collapsed to near
+  Q = QB and decided again.
+- Still open: as the hold lets go, each write driver's pull-downs kick their bitlines by amounts
+  that depend on the data in its latch: BL0 -76 mV against BLB0 -25 mV at ff, -40 C, with
+  alternating data (a deck of the whole macro, no mismatch). A column's last written data can
+  still reach its cells as VDDA starts, by less than before.
