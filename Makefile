@@ -6,9 +6,9 @@ SHELL := /bin/bash
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-# Size parallel runs by memory: the macro run peaks at about 3.7 GB (tests/cputime.py prints
-# every run's peak), so as many runs as fit in this machine's memory, less one of margin.
-RUN_PEAK_MB ?= 3700
+# Size parallel runs by memory: the macro run peaks at 2.84 GB at tt (tests/cputime.py prints
+# every run's peak), so as many 3 GB runs as fit in this machine's memory, less one of margin.
+RUN_PEAK_MB ?= 3000
 JOBS ?= $(shell awk -v peak=$(RUN_PEAK_MB) '/^MemTotal/ {n = int($$2 / 1024 / peak) - 1; print (n < 1 ? 1 : n)}' /proc/meminfo)
 
 .PHONY: all build generated test unit signoff pending id clean
@@ -45,10 +45,10 @@ test: build unit
 	@rc=0; signoff run -j $(JOBS) signoff/subpuf.toml || rc=$$?; \
 	$(MAKE) -s pending; $(MAKE) -s cputime || rc=1; exit $$rc
 
-# the cells' power-up values of mismatch sample 1 (of the fixed seeds) through the header
+# the macro powered up at typical, fast ramp: its ID as the sequencer read it, mismatch sample 1
 id: build
-	signoff sim signoff/subpuf.toml powerup --corner tt --samples 2 --at rsel=0
-	@grep -h '^id ' build/signoff/subpuf.sim.powerup/spec/powerup/tt_rsel_0.0_sample_1/post.log
+	signoff sim signoff/subpuf.toml macro --corner tt --samples 2 --at rsel=0
+	@$(PYTHON) benches/macro_post.py --id build/signoff/subpuf.sim.macro/spec/macro/tt_rsel_0.0_sample_1
 
 clean:
 	rm -rf build

@@ -109,7 +109,8 @@ section.
      - 48 CPU-min and 3 GB a macro run; 20 runs exceed CI's limit
      - high
      - one power-up a run, clock stopped at its source through the ramp, memory-sized
-       parallel runs; the parse of the kit's MOSFETs alone is about 4 CPU-min a run
+       parallel runs; a run costs 14.3 CPU-min at tt, fast (1 ns step cap, which the cells'
+       decisions need) against a budget of 8: open (macro-budget)
      - CI prints each run's CPU time; function_tt in CI
    * - L2 pwrok-fragile
      - PWR_OK set at 56 % of VDDH with a 5 ns step
@@ -161,12 +162,14 @@ section.
    * - L11 macro-budget
      - 190 to 280 steps a clocked cycle, 25 a stopped cycle
      - high
-     - clock stopped at its source (two pulse sources with a pulse count); CPU measured
+     - clock stopped at its source (two pulse sources with a pulse count), about 90 steps a
+       clocked cycle; the ramp now needs a 1 ns cap at the fast setting: open (macro-budget)
      - CI prints each run's CPU time
    * - L12 memory-sizing
      - runs killed at 3.6 GB when eight run at once
      - high
-     - ``signoff run -j`` sized to the largest peak with a margin of one run
+     - ``signoff run -j`` sized to the largest peak with a margin of one run (the macro
+       peaks at 2.84 GB: 3 GB a run, 7 runs on this machine)
      - CI prints each run's peak memory
    * - L13 filter-vs-step
      - an RC filter of tens of ns does not stop a set from one bad step
@@ -186,8 +189,11 @@ section.
    * - L16 flips-cold
      - flips 25.0 and 25.8 % at tt fast, all at -40 C
      - high
-     - see doc/failures.md (flip at cold)
-     - flips row at tt, both settings, two samples
+     - the counts were the solver's: with a 2 ns step a balanced cell at -40 C on the fast
+       ramp decides as if it had 17 mV of offset. The flip bench caps the step at 0.5 ns at
+       its cold fast points: 3.5 and 2.0 % (doc/failures.md). Open: at the ss, ff and fs
+       processes, -40 C, the pull-ups do not set the one-cell decision
+     - flips row at tt, both settings, two samples; step bench rows
    * - L17 first-runs
      - imbalance, enroll never ran
      - high
@@ -203,8 +209,10 @@ section.
      - high
      - no interpolated output; reads found by the clock's edges; errors split by phase; the
        run fails on a node beyond a diode outside the rails or more than one PWR_OK edge;
-       one thread; the history after the clear is left to the clear bench
-     - function_tt; open: clear bench
+       one thread. The history: the clear's release wrote each column's bitline charge into
+       its cells; the write drivers now hold the bitlines while PWR_EN is low (bitline hold,
+       reviewed below), and the macro's step is capped at 1 and 2 ns
+     - function_tt; the clear bench
 
 Reviews of architecture changes
 -------------------------------

@@ -21,8 +21,11 @@ nothing is drawn or extracted yet. Each figure names the run that made it.
 
 ## Operation
 
-1. Off and clear: PWR_EN = 0 (header off, VDDA clamped), CLR = 1 for 16 cycles, CLR = 0.
-2. Power-up: PWR_EN = 1 at RSEL; no access until PWR_OK and 4 cycles of settling.
+1. Off and clear: PWR_EN = 0 (header off, VDDA clamped), CLR = 1 for 16 cycles, CLR = 0. While
+   PWR_EN is low the write drivers hold every bitline at VSS and the precharge is off, so the
+   clear's release leaves no charge on the bitlines for the next power-up to read.
+2. Power-up: PWR_EN = 1 at RSEL; the bitline hold lets go while VDDA is still near 0 V. No
+   access until PWR_OK and 4 cycles of settling.
 3. Read: CLK rise -> wordline (self-timed, about 4 ns at tt) -> split -> SAE -> Q; precharge
    only once the replica wordline is low.
 4. Write: the wordline pulse with the write drivers on; the cell flips well inside it.
@@ -37,9 +40,9 @@ nothing is drawn or extracted yet. Each figure names the run that made it.
 | puf_array | 16 x 16 cells, 68 dummy cells, 16 precharge columns | dummy ring; precharge 0.84/0.15, equalizer 0.42/0.15 |
 | header | see cells/header.spice | Miller-ramped PMOS switch, high_po bias, MIM Miller and decoupling capacitors, replica-sensed clamp, ramp-done latch |
 | rowdec | 2+2 predecoders, 16 NAND3-inverter drivers (2.0/1.0), replica wordline | |
-| ctrl | clock gate, 5 flops, delay chains | WL pulse about 4 ns at tt, 5.6 ns at ss |
+| ctrl | clock gate, 5 flops, delay chains, clear interlock, bitline hold | WL pulse about 4 ns at tt, 5.6 ns at ss |
 | sense_amp | 25 | StrongARM, input pair 4.0/0.50; offset sigma 12.1 mV (30 samples, tt, offset staircase) |
-| write_driver | 38 | data flop, AOI21 gates, 1.5/0.15 pull-downs |
+| write_driver | 30 | data latch, AOI21 gates (the hold forces both), 1.5/0.15 pull-downs |
 
 ## Figures
 
