@@ -346,3 +346,22 @@ Each entry: what failed, where it was seen, the cause, and the fix now in the de
   that depend on the data in its latch: BL0 -76 mV against BLB0 -25 mV at ff, -40 C, with
   alternating data (a deck of the whole macro, no mismatch). A column's last written data can
   still reach its cells as VDDA starts, by less than before.
+
+## leak bench: dummy columns metastable without mismatch
+- Seen: the first run of the leak bench at ff, 1.8 V, 85 C (`signoff sim signoff/subpuf.toml
+  leak --corner ff --at vdd=1.8 --at temp=85`, schematic) gave 812.5 uA from VDDH in the idle
+  window against a 1 uA limit, with VDDA 13 mV below VDDH. A copy of the run with the array's
+  supply split off showed 817 uA into puf_array and none into the sense amplifiers or write
+  drivers; all 36 cells of the dummy columns sat at Q 0.78 V, QB 0.72 V. The same deck run
+  without signoff's ngspice settings (ngbehavior=hsa) gave 0.12 uA, because the solver took
+  another path off the same metastable point.
+- Cause: the macro decks run without mismatch and, unlike the ramp and loop benches, gave the
+  cells no offset, so a symmetric cell could stay at its metastable point and draw crowbar
+  current. The real cells are written before the access and current benches read them, but
+  the dummies and every cell of the leak bench are not.
+- Fix: benches/gen_rw.py gives every cell and dummy of the macro's array the same 60 mV
+  checkerboard offset on one pull-up as benches/cell_offsets.inc, in all three decks. The leak
+  bench counts the cells and dummies still undecided in its idle window and fails if any are.
+  Same run: 0.074 uA, no cell undecided.
+- Also: the leak deck's clock ran from 4 us through the idle window although the deck is meant
+  to have no clock. The clock is now held low.
