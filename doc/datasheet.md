@@ -181,6 +181,45 @@ precharge, sense amplifier, write driver, 10 fF of wire on each bitline, 10 fF o
 | ss 1.62 V 85 C (crossing) | 0 | 1.19 | 4.19 | 0.22 |
 | ff 1.62 V 85 C (crossing) | 0 | 0.83 | 3.83 | 0.12 |
 
+## Access, supply current and leakage of the whole macro
+
+Three benches drive the whole macro (cells/subpuf.spice) from its pins with fixed cycle lists
+and no sequencer. benches/gen_rw.py writes them and their shared part, benches/rw_macro.inc,
+so you edit the script and run it again rather than the decks. Each powers the array up at the
+fast setting with PWR_EN at 100 ns and starts its 50 MHz clock past the slowest ramp to PWR_OK.
+Inputs change at the falling edge before the rise that captures them, through 100 ohm with
+0.2 ns edges, and each Q carries 10 fF.
+
+- access: writes 0x5555 to row 0 and 0xAAAA to row 1, then reads rows 0, 1 and 0, so every Q
+  changes in the last two reads. access_ns is the latest time from the CLK rise to a Q
+  crossing VDD/2, over the 16 columns and both directions.
+- current: writes a checkerboard to all 16 rows, reads them twice without a pause and then
+  rows 0 and 1 once more. idd_ua is the mean VDD plus VDDH current over the second pass, and
+  errors counts the wrong bits of every read. The lowest VDDA in the reads is printed beside it.
+- leak: powers up with the clock held low. idle_ua is the mean VDDH current from 0.2 to 1.2 us
+  after the ramp is done, and the run fails if any cell or dummy is still undecided then.
+
+The runs have no mismatch, so every cell and dummy carries a 60 mV offset on one pull-up in a
+checkerboard, as in the ramp and loop benches. The step is capped at 20 ns. The power-up values
+allow this, because every cell that is read is written first and a cell leaks alike in either
+state.
+Each figure below is from one run at the row's own condition, on the schematic, with the CPU
+time and peak memory from the deck's usage line.
+
+| row | run | figure | limit | CPU-min | peak MB |
+|---|---|---|---|---|---|
+| access | `signoff sim signoff/subpuf.toml access --corner ss --at vdd=1.62 --at temp=-40` | 6.36 ns, 0 wrong bits | at most 8 ns | 1.1 | 2717 |
+| access | `signoff sim signoff/subpuf.toml access --corner ss --at vdd=1.62 --at temp=85` | 6.40 ns, 0 wrong bits | at most 8 ns | 1.1 | 2718 |
+| supply_current, current_reads | `signoff sim signoff/subpuf.toml current --corner tt --at vdd=1.8 --at temp=27` | 183.2 uA (30.1 uA of it from VDDH), 0 wrong bits, VDDA 34.4 mV below VDDH | at most 200 uA, 0 bits | 6.8 | 2718 |
+| leakage (stretch) | `signoff sim signoff/subpuf.toml leak --corner ff --at vdd=1.8 --at temp=85` | 0.074 uA from VDDH (7.3 uA from VDD), 0 cells undecided | at most 1 uA | 0.5 | 2718 |
+
+All four rows are met. The current bench's 6.8 CPU-min is above its 3 CPU-min budget
+(signoff/cpu_budget.toml), since its 50 clocked cycles take about 130 solver steps each. The
+access time is printed to 0.01 ns but moves by more than that with the bench's setup (the
+offsets moved it by 0.16 ns at 85 C), so read it as about 6.4 ns at both
+temperatures. In the current run VDDA droops 34.4 mV below VDDH, over its 30 mV budget, as in
+the header's pulsed reads above. The other corners have not been run with these benches.
+
 ## Devices (R14 of the plan's review)
 
 Saturation current of 0.42/0.15 devices at |Vgs| = |Vds| = vdd (benches/devices.sp, schematic),
