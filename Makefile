@@ -23,7 +23,7 @@ generated:
 	$(PYTHON) cells/gen_puf_array.py
 	$(PYTHON) benches/gen_rw.py
 	$(PYTHON) benches/gen_loop_nodesets.py
-	git diff --exit-code -- cells/puf_array.spice benches/current.sp benches/access.sp benches/leak.sp benches/loop_nodesets.inc
+	git diff --exit-code -- cells/puf_array.spice benches/current.sp benches/access.sp benches/leak.sp benches/rw_macro.inc benches/loop_nodesets.inc
 
 unit:
 	$(PYTHON) -m pytest -q tests
