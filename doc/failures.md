@@ -182,3 +182,35 @@ Each entry: what failed, where it was seen, the cause, and the fix now in the de
   the first circuit's runs (a 2 ns print step, which also capped the step, and a 6 us stop)
   gave 64 and 66 cells at the fast setting, against 63 and 78 here.
 - Fix: none yet; the flips row stays open.
+
+## clear bench: cells left undecided past PWR_OK with a 20 ns step
+- Seen: the first runs of benches/clear.sp at tt, fast ramp, with the macro bench's 20 ns
+  maximum step. 200 ns after PWR_OK, with VDDA at 1.78 V, 70 to 183 of the 256 cells still had
+  Q and QB within a few tens of mV of each other, with Gear integration as with trapezoidal.
+  In one ramp the 16 ns step that set the ramp-done latch took VDDA from 1.71 to 1.56 V and
+  flipped decided cells (cell (0,0) from 1.71 V to 0 in that one step). The counts of changed
+  cells (25 to 140) meant nothing.
+- Cause: numerical. A step much longer than the cell's regeneration time leaves its unstable
+  mode neither growing nor decaying (trapezoidal) or damps it (Gear), so a cell that has not left
+  its metastable point before VDDA is high stays there, and what it later falls to depends on
+  the step history of that ramp. The macro bench's 20 ns step has the same hazard in its ramp.
+- Fix: the clear bench keeps the step near 3 ns for 200 ns after each PWR_EN rise and while VDDA
+  is between 0.1 and 1 V or between 85 and 97 % of VDD, and fails the run when any cell sample
+  has Q and QB less than half of VDD apart. With a 25 ns sine in place of 30 ns, one sample gave
+  three PWR_OK edges in each of two power-ups (rise, fall, rise), which the 30 ns run of the same
+  sample does not: the ramp-done latch is still set by whichever step crosses its threshold.
+
+## clear bench: the first power-up after the supply differs from later ones (open)
+- Seen: `signoff sim signoff/subpuf.toml clear --corner tt --samples 2` (schematic, fast ramp):
+  48 and 24 of the 256 cells came up differently in the power-up after the written complement, a
+  reset in a write and CLR (clear_changed) than in the first power-up. The two later power-ups,
+  one after the written pattern and one after an aborted ramp, agree within 1 and 0 cells
+  (repeat_changed). The clear therefore removes the written data, and the difference lies
+  between the first power-up after the supply and every later one.
+- Cause: not confirmed. Once CLR ends with VDDA clamped, the falling wordlines and PCH_B couple
+  the bitlines to about -0.29 V and the cell nodes to about -0.2 V, and nothing holds them. The
+  access devices then conduct below threshold into the cells through the first microsecond of
+  the ramp, so the bitlines' exact level, which follows the state of the periphery (the sense
+  amplifiers' held Q, the write drivers' latches), takes part in the decision.
+- Fix: none yet. A bitline hold at VSS from PWR_EN rising to PWR_OK removes the floating
+  bitlines; the clear bench shows its effect as clear_changed.
