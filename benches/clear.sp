@@ -111,15 +111,15 @@ rd13 d13_s d13 100
 rd14 d14_s d14 100
 rd15 d15_s d15 100
 
-* Keep the step near 3 ns for 200 ns after each PWR_EN rise, while VDDA is between 0.1 and 1 V
-* (the cells decide) and between 85 and 97 % of VDD (PWR_OK sets). With a 20 ns step cells
-* stay at their metastable point past PWR_OK, and the step that sets the ramp-done latch drops
-* VDDA by 150 mV and flips decided cells. The truncation error of a 30 ns sine on a node of its
-* own sets the step; nothing else sees it.
+* Keep the step near 3 ns for 200 ns after each PWR_EN rise, while VDDA is between 0.1 and
+* 1.4 V (the cells decide, later at ss than at tt) and between 85 and 97 % of VDD (PWR_OK sets).
+* With a 20 ns step cells stay at their metastable point past PWR_OK, and the step that sets the
+* ramp-done latch drops VDDA by 150 mV and flips decided cells. The truncation error of a 30 ns
+* sine on a node of its own sets the step; nothing else sees it.
 renrc pwr_en_g enrc 100k
 cenrc enrc 0 1p
 bfine fine 0 v = (v(pwr_en_g) / {vdd} * (1 - v(enrc) / {vdd})
-+ + 0.25 * (1 + tanh((v(xdut.vdda) - 0.1) / 20m)) * (1 - tanh((v(xdut.vdda) - 1) / 20m))
++ + 0.25 * (1 + tanh((v(xdut.vdda) - 0.1) / 20m)) * (1 - tanh((v(xdut.vdda) - 1.4) / 20m))
 + + 0.25 * (1 + tanh((v(xdut.vdda) - {0.85*vdd}) / 20m)) * (1 - tanh((v(xdut.vdda) - {0.97*vdd}) / 20m)))
 + * sin(6.283185 * time / 30n)
 cfine fine 0 1p

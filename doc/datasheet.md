@@ -143,6 +143,54 @@ differs from the 1.8 V, 27 C one. Runs: `signoff sim signoff/subpuf.toml flip --
 At the fast setting the cells resolve where both pull-downs conduct, so the cold values are set
 by another mix of devices than at 27 C. The row stays open (doc/failures.md).
 
+## Clear and abort
+
+The clear bench (benches/clear.sp) drives the whole macro from plain sources through 100 ohm at
+50 MHz timing, with the sequencer's power-up program before every ramp (PWR_EN low for 4 cycles,
+CLR for 16, one idle cycle, PWR_EN high). It takes four power-ups at the fast setting and samples
+every cell 200 ns after each PWR_OK:
+
+1. A, the reference.
+2. Rows 0 to 3 are read and each is written with the complement of its read, so 64 cells hold
+   the opposite of their power-up value. Row 4 is read, and PWR_EN falls 1.5 ns into its write.
+3. B, after the program. clear_changed counts the cells whose value differs from A.
+4. C is aborted when VDDA passes half of VDD. PWR_OK must not rise before the abort.
+5. D, after the program. abort_changed compares D with A, and repeat_changed compares D with B.
+
+The run fails on a missing measure, a PWR_OK edge count other than one in A, B and D and none in
+C, PWR_OK still high two cycles after PWR_EN falls, an abort outside 30 to 70 % of VDD, a cell
+sample with Q and QB less than half of VDD apart, or a probed node more than 0.6 V beyond the
+rails. Runs: `signoff sim signoff/subpuf.toml clear --corner C --samples 2` (schematic, rsel=0).
+The tt rows are from this deck. The ss rows marked "step held to 1 V" are from its previous
+version (commit d791a22), whose fine-step band ended at 1 V of VDDA, and the last ss row is the first sample's
+deck of that run with the band widened to 1.4 V, run by hand. ff, sf and fs have not been run.
+
+| corner | sample | clear_changed | repeat_changed | abort_changed | PWR_OK edges A, B, C, D | VDDA at abort (%) | dq00 A / B (mV) | CPU-min | peak MB |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 48 | 1 | 47 | 1, 1, 0, 1 | 49.8 | 548.8 / 549.9 | 7.7 | 2720 |
+| tt | 2 | 25 | 2 | 27 | 1, 1, 0, 1 | 49.8 | -369.2 / -403.0 | 7.7 | 2720 |
+| ss (step held to 1 V) | 1 | 29 | 29 | 30 | 1, 1, 0, 1 | 49.7 | -0.8 / 9.5 | 9.8 | 2720 |
+| ss (step held to 1 V) | 2 | 26 | 19 | 25 | 1, 1, 0, 1 | 49.7 | -4.8 / -14.8 | 9.8 | 2720 |
+| ss | 1 | 21 | 15 | 18 | 1, 1, 0, 1 | 49.7 | 8.4 / 30.9 | | |
+
+In every run the 64 written cells took the complement (written_moved 64), no unwritten cell
+moved, the reads of rows 0 to 4 matched the cells, and VDDA stayed below 22 mV through each CLR.
+dq00 is cell (0,0)'s Q - QB when VDDA first reaches 0.6 V, the analog figure that moves with
+mismatch.
+
+The peak VDDH current over the whole run is 2.03 mA at tt and 1.22 mA at ss. It comes from the
+accesses (the precharge refilling the bitlines after a read or write). The ramps draw at most
+0.075 mA, the abort at most 0.17 mA and the reset in a write 1.13 to 1.18 mA (0.38 to 0.48 mA at
+ss). The architecture's budget names no peak for VDDH (only the header's bias, at most 15 uA
+while ramping), and nothing here approaches the tens of mA that CLR together with PWR_EN would
+draw.
+
+clear_changed misses its limit of 0 in every run (signoff/pending). At tt the two power-ups that
+follow the accesses agree within 2 cells whatever came before them (the written complement or an
+aborted ramp), so the clear removes the written data, and the difference from A follows the
+state that the accesses leave in the periphery. At ss the counts still move with the time step.
+doc/failures.md holds both findings.
+
 ## Plots
 
 - doc/powerup.png: VDDA, PWR_OK and two cells through a fast ramp at tt (powerup bench).

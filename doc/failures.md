@@ -195,22 +195,29 @@ Each entry: what failed, where it was seen, the cause, and the fix now in the de
   its metastable point before VDDA is high stays there, and what it later falls to depends on
   the step history of that ramp. The macro bench's 20 ns step has the same hazard in its ramp.
 - Fix: the clear bench keeps the step near 3 ns for 200 ns after each PWR_EN rise and while VDDA
-  is between 0.1 and 1 V or between 85 and 97 % of VDD, and fails the run when any cell sample
+  is between 0.1 and 1.4 V or between 85 and 97 % of VDD, and fails the run when any cell sample
   has Q and QB less than half of VDD apart. With a 25 ns sine in place of 30 ns, one sample gave
   three PWR_OK edges in each of two power-ups (rise, fall, rise), which the 30 ns run of the same
   sample does not: the ramp-done latch is still set by whichever step crosses its threshold.
 
-## clear bench: the first power-up after the supply differs from later ones (open)
+## clear bench: the power-ups after accesses differ from the one before them (open)
 - Seen: `signoff sim signoff/subpuf.toml clear --corner tt --samples 2` (schematic, fast ramp):
-  48 and 24 of the 256 cells came up differently in the power-up after the written complement, a
-  reset in a write and CLR (clear_changed) than in the first power-up. The two later power-ups,
-  one after the written pattern and one after an aborted ramp, agree within 1 and 0 cells
-  (repeat_changed). The clear therefore removes the written data, and the difference lies
-  between the first power-up after the supply and every later one.
-- Cause: not confirmed. Once CLR ends with VDDA clamped, the falling wordlines and PCH_B couple
-  the bitlines to about -0.29 V and the cell nodes to about -0.2 V, and nothing holds them. The
-  access devices then conduct below threshold into the cells through the first microsecond of
-  the ramp, so the bitlines' exact level, which follows the state of the periphery (the sense
-  amplifiers' held Q, the write drivers' latches), takes part in the decision.
+  48 and 25 of the 256 cells came up differently in the power-up after the written complement, a
+  reset in a write and CLR (B) than in the first power-up (A), so clear_changed misses its limit
+  of 0. The power-up after an aborted ramp (D) agrees with B within 1 and 2 cells
+  (repeat_changed). A copy of the earlier deck with one more power-up before A (second sample,
+  not kept) gave cell (0,0) the same Q - QB in A and B within 0.01 mV at 0.6 V of VDDA, yet 58
+  cells apart, and B and D equal. The clear therefore removes the written data. What differs between A and
+  B is the periphery's state, which the accesses change: the data latched in the write drivers,
+  the sense amplifiers' held Q, and the address and WE flops in ctrl.
+- Cause: not confirmed. Once CLR ends with VDDA clamped, the falling wordlines, PCH_B and
+  write-driver gates couple the bitlines to about -0.29 V and the cell nodes to about -0.2 V, and
+  nothing holds them. The access devices then conduct below threshold into the cells through
+  the first microsecond of the ramp. The bitlines' exact levels follow the periphery's state (in
+  the write driver the AOI pull-up is stronger for one latched value, so its pull-down gate
+  falls at another speed when CLR ends), and they take part in the decision.
+- At ss the counts also move with the time step. With the step held near 3 ns only up to 1 V
+  of VDDA, ss gave clear_changed 29 and 26 and repeat_changed 29 and 19, and the first sample
+  with the hold up to 1.4 V gave 21 and 15. The bench now holds the step up to 1.4 V.
 - Fix: none yet. A bitline hold at VSS from PWR_EN rising to PWR_OK removes the floating
-  bitlines; the clear bench shows its effect as clear_changed.
+  bitlines; the clear bench shows its effect as clear_changed and repeat_changed.
