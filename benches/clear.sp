@@ -161,7 +161,8 @@ foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   end
 end
 
-* 20 ns at most, as in the macro bench: a clocked cycle sets its own steps
+* 20 ns at most, as in the macro bench, where the fine-step node is quiet: a clocked cycle sets
+* its own steps
 tran 0.1n $&tstop 0 20n
 let half = vdd_v/2
 let fail = 0

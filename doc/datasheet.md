@@ -161,9 +161,10 @@ The run fails on a missing measure, a PWR_OK edge count other than one in A, B a
 C, PWR_OK still high two cycles after PWR_EN falls, an abort outside 30 to 70 % of VDD, a cell
 sample with Q and QB less than half of VDD apart, or a probed node more than 0.6 V beyond the
 rails. Runs: `signoff sim signoff/subpuf.toml clear --corner C --samples 2` (schematic, rsel=0).
-The tt rows are from this deck. The ss rows marked "step held to 1 V" are from its previous
-version (commit d791a22), whose fine-step band ended at 1 V of VDDA, and the last ss row is the first sample's
-deck of that run with the band widened to 1.4 V, run by hand. ff, sf and fs have not been run.
+The tt and ff rows are from this deck. The ss rows marked "step held to 1 V" are from its
+previous version (commit d791a22), whose fine-step band ended at 1 V of VDDA, and the last ss row
+is the first sample's deck of that run with the band widened to 1.4 V, run by hand. sf and fs
+have not been run.
 
 | corner | sample | clear_changed | repeat_changed | abort_changed | PWR_OK edges A, B, C, D | VDDA at abort (%) | dq00 A / B (mV) | CPU-min | peak MB |
 |---|---|---|---|---|---|---|---|---|---|
@@ -172,24 +173,26 @@ deck of that run with the band widened to 1.4 V, run by hand. ff, sf and fs have
 | ss (step held to 1 V) | 1 | 29 | 29 | 30 | 1, 1, 0, 1 | 49.7 | -0.8 / 9.5 | 9.8 | 2720 |
 | ss (step held to 1 V) | 2 | 26 | 19 | 25 | 1, 1, 0, 1 | 49.7 | -4.8 / -14.8 | 9.8 | 2720 |
 | ss | 1 | 21 | 15 | 18 | 1, 1, 0, 1 | 49.7 | 8.4 / 30.9 | | |
+| ff | 1 | 30 | 7 | 35 | 1, 1, 0, 1 | 49.9 | 262.7 / 183.6 | 8.1 | 2720 |
+| ff | 2 | 27 | 6 | 31 | 1, 1, 0, 1 | 49.9 | -118.5 / -127.6 | 8.3 | 2720 |
 
 In every run the 64 written cells took the complement (written_moved 64), no unwritten cell
 moved, the reads of rows 0 to 4 matched the cells, and VDDA stayed below 22 mV through each CLR.
 dq00 is cell (0,0)'s Q - QB when VDDA first reaches 0.6 V, the analog figure that moves with
 mismatch.
 
-The peak VDDH current over the whole run is 2.03 mA at tt and 1.22 mA at ss. It comes from the
-accesses (the precharge refilling the bitlines after a read or write). The ramps draw at most
-0.075 mA, the abort at most 0.17 mA and the reset in a write 1.13 to 1.18 mA (0.38 to 0.48 mA at
-ss). The architecture's budget names no peak for VDDH (only the header's bias, at most 15 uA
+The peak VDDH current over the whole run is 2.03 mA at tt, 1.22 mA at ss and 2.88 mA at ff. It
+comes from the accesses (the precharge refilling the bitlines after a read or write). The ramps
+draw at most 0.14 mA, the abort at most 0.21 mA and the reset in a write 0.38 to 2.06 mA (ss to
+ff). The architecture's budget names no peak for VDDH (only the header's bias, at most 15 uA
 while ramping), and nothing here approaches the tens of mA that CLR together with PWR_EN would
 draw.
 
 clear_changed misses its limit of 0 in every run (signoff/pending). At tt the two power-ups that
 follow the accesses agree within 2 cells whatever came before them (the written complement or an
-aborted ramp), so the clear removes the written data, and the difference from A follows the
-state that the accesses leave in the periphery. At ss the counts still move with the time step.
-doc/failures.md holds both findings.
+aborted ramp), and at ff within 7, so the clear removes the written data, and the difference
+from A follows the state that the accesses leave in the periphery. At ss the counts still move
+with the time step. doc/failures.md holds both findings.
 
 ## Plots
 

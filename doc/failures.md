@@ -216,6 +216,7 @@ Each entry: what failed, where it was seen, the cause, and the fix now in the de
   the first microsecond of the ramp. The bitlines' exact levels follow the periphery's state (in
   the write driver the AOI pull-up is stronger for one latched value, so its pull-down gate
   falls at another speed when CLR ends), and they take part in the decision.
+- At ff (`--corner ff`, this deck) clear_changed is 30 and 27 and repeat_changed 7 and 6.
 - At ss the counts also move with the time step. With the step held near 3 ns only up to 1 V
   of VDDA, ss gave clear_changed 29 and 26 and repeat_changed 29 and 19, and the first sample
   with the hold up to 1.4 V gave 21 and 15. The bench now holds the step up to 1.4 V.
