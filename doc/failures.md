@@ -365,3 +365,44 @@ Each entry: what failed, where it was seen, the cause, and the fix now in the de
   Same run: 0.074 uA, no cell undecided.
 - Also: the leak deck's clock ran from 4 us through the idle window although the deck is meant
   to have no clock. The clock is now held low.
+
+
+## clear bench: cells left undecided past PWR_OK with a 20 ns step
+- Seen: the first runs of benches/clear.sp at tt, fast ramp, with the macro bench's 20 ns
+  maximum step. 200 ns after PWR_OK, with VDDA at 1.78 V, 70 to 183 of the 256 cells still had
+  Q and QB within a few tens of mV of each other, with Gear integration as with trapezoidal.
+  In one ramp the 16 ns step that set the ramp-done latch took VDDA from 1.71 to 1.56 V and
+  flipped decided cells (cell (0,0) from 1.71 V to 0 in that one step). The counts of changed
+  cells (25 to 140) meant nothing.
+- Cause: numerical. A step much longer than the cell's regeneration time leaves its unstable
+  mode neither growing nor decaying (trapezoidal) or damps it (Gear), so a cell that has not left
+  its metastable point before VDDA is high stays there, and what it later falls to depends on
+  the step history of that ramp. The macro bench's 20 ns step has the same hazard in its ramp.
+- Fix: the clear bench keeps the step near 3 ns for 200 ns after each PWR_EN rise and while VDDA
+  is between 0.1 and 1.4 V or between 85 and 97 % of VDD, and fails the run when any cell sample
+  has Q and QB less than half of VDD apart. With a 25 ns sine in place of 30 ns, one sample gave
+  three PWR_OK edges in each of two power-ups (rise, fall, rise), which the 30 ns run of the same
+  sample does not: the ramp-done latch is still set by whichever step crosses its threshold.
+
+## clear bench: the power-ups after accesses differ from the one before them (open)
+- Seen: `signoff sim signoff/subpuf.toml clear --corner tt --samples 2` (schematic, fast ramp):
+  48 and 25 of the 256 cells came up differently in the power-up after the written complement, a
+  reset in a write and CLR (B) than in the first power-up (A), so clear_changed misses its limit
+  of 0. The power-up after an aborted ramp (D) agrees with B within 1 and 2 cells
+  (repeat_changed). A copy of the earlier deck with one more power-up before A (second sample,
+  not kept) gave cell (0,0) the same Q - QB in A and B within 0.01 mV at 0.6 V of VDDA, yet 58
+  cells apart, and B and D equal. The clear therefore removes the written data. What differs between A and
+  B is the periphery's state, which the accesses change: the data latched in the write drivers,
+  the sense amplifiers' held Q, and the address and WE flops in ctrl.
+- Cause: not confirmed. Once CLR ends with VDDA clamped, the falling wordlines, PCH_B and
+  write-driver gates couple the bitlines to about -0.29 V and the cell nodes to about -0.2 V, and
+  nothing holds them. The access devices then conduct below threshold into the cells through
+  the first microsecond of the ramp. The bitlines' exact levels follow the periphery's state (in
+  the write driver the AOI pull-up is stronger for one latched value, so its pull-down gate
+  falls at another speed when CLR ends), and they take part in the decision.
+- At ff (`--corner ff`, this deck) clear_changed is 30 and 27 and repeat_changed 7 and 6.
+- At ss the counts also move with the time step. With the step held near 3 ns only up to 1 V
+  of VDDA, ss gave clear_changed 29 and 26 and repeat_changed 29 and 19, and the first sample
+  with the hold up to 1.4 V gave 21 and 15. The bench now holds the step up to 1.4 V.
+- Fix: none yet. A bitline hold at VSS from PWR_EN rising to PWR_OK removes the floating
+  bitlines; the clear bench shows its effect as clear_changed and repeat_changed.
