@@ -49,7 +49,8 @@ section.
      - CLR and PWR_EN high together: 512 PMOS into grounded bitlines
      - high
      - CLR interlocked with PWR_EN in ctrl; logic resets to PWR_EN = CLR = CE = 0
-     - logic_reset and logic_bench rows (met); abort bench with a peak-current bound open
+     - logic_reset and logic_bench rows (met); the clear bench prints the peak VDDH current of a
+       reset in a write (1.34 mA at tt) and of an abort (0.16 mA)
    * - R7 miller-kick-mode-change
      - ramp-done and turn-off kick VDDA through C_M
      - medium
@@ -99,7 +100,7 @@ section.
      - a clear that fails passes every row when the array starts empty
      - high
      - a written pattern, CLR, power-up, every cell back to its own value (L9)
-     - open: clear bench (clear-bench)
+     - clear bench built: 13 and 8 cells differ at tt (clear_changed, open)
    * - C3 noise-units
      - node noise divided into a delvto offset uses half the margin
      - medium
@@ -151,8 +152,10 @@ section.
    * - L9 clear-in-macro
      - the macro powered up twice to show the clear
      - medium
-     - one power-up a macro run; the clear in its own short bench
-     - macro bench (one PWR_OK rise); open: clear bench
+     - one power-up a macro run; the clear, a reset in a write and an aborted ramp in their own
+       bench (benches/clear.sp, about 10 CPU-min a run, not short); 13 and 8 cells still differ
+       at tt after the clear: open
+     - macro bench (one PWR_OK rise); clear_changed at every corner
    * - L10 generated-decks
      - 1,131 generated lines of PWL, repeated probe lists
      - low

@@ -282,6 +282,15 @@ have not been run.
 | ss | 1 | 21 | 15 | 18 | 1, 1, 0, 1 | 49.7 | 8.4 / 30.9 | | |
 | ff | 1 | 30 | 7 | 35 | 1, 1, 0, 1 | 49.9 | 262.7 / 183.6 | 8.1 | 2720 |
 | ff | 2 | 27 | 6 | 31 | 1, 1, 0, 1 | 49.9 | -118.5 / -127.6 | 8.3 | 2720 |
+| tt, bitline hold | 1 | 13 | 107 | 110 | 1, 1, 0, 1 | | 25.9 / 80.4 | 10.2 | 2749 |
+| tt, bitline hold | 2 | 8 | 1 | 7 | 1, 1, 0, 1 | | -119.6 / -91.1 | 10.2 | 2749 |
+
+The rows above the last two are from the circuit before the bitline hold (the write drivers
+then let the bitlines float from the end of the clear). The last two are the present circuit at
+tt (same command); the other corners have not been run on it, and the sign-off runs all five.
+The hold cut clear_changed from 48 and 25 to 13 and 8 cells, and the row is still missed. In
+sample 1 the power-up after the aborted ramp differs from both A and B in over 100 cells, so an
+abort at half of VDDA leaves a history that the program's clear does not remove (doc/failures.md).
 
 In every run the 64 written cells took the complement (written_moved 64), no unwritten cell
 moved, the reads of rows 0 to 4 matched the cells, and VDDA stayed below 22 mV through each CLR.

@@ -406,3 +406,15 @@ Each entry: what failed, where it was seen, the cause, and the fix now in the de
   with the hold up to 1.4 V gave 21 and 15. The bench now holds the step up to 1.4 V.
 - Fix: none yet. A bitline hold at VSS from PWR_EN rising to PWR_OK removes the floating
   bitlines; the clear bench shows its effect as clear_changed and repeat_changed.
+
+## clear bench: power-up values still follow the accesses and the abort with the bitline hold (open)
+- Seen: the clear bench at tt, both samples, on the circuit with the bitline hold
+  (`signoff sim signoff/subpuf.toml clear --corner tt --samples 2`, schematic): clear_changed 13
+  and 8 cells (48 and 25 before the hold). In sample 1 the power-up after an abort at half of
+  VDDA differs from the reference in 110 cells and from the power-up after the clear in 107;
+  sample 2 gives 7 and 1.
+- Cause: not found. The hold removed most of the bitline charge that the clear's release left.
+  What remains follows the accesses before the clear, and in sample 1 the aborted ramp; the
+  VDDA clamp's discharge during the 21 cycles of the program and the periphery's state are the
+  suspects.
+- Fix: none yet; the clear_changed row stays open.
