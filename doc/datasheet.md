@@ -231,6 +231,29 @@ sf 234.8 / 80.0, fs 130.8 / 67.6 uA. At 1.8 V, 27 C: sf 213.8 / 57.5, tt 184.9 /
 fs 156.8 / 95.0 uA: in this kit's ngspice models sf is fast NMOS and slow PMOS, as the lock's
 corners assume.
 
+## The macro over the corners
+
+The macro bench powers the whole macro up once a run with the sequencer in co-simulation, reads
+the 16 rows, re-reads and complements each row, and reads them back. Runs: `signoff sim
+signoff/subpuf.toml macro --corner C --samples 2 --at rsel=R` (schematic, step capped at 1 ns
+at the fast setting and 2 ns at the slow one). Every run gave 0 wrong bits and 16 complemented
+rows.
+
+| corner | setting | ones, sample 1 / 2 (limit 38 to 62 %) | VDDA minimum in reads (V) | CPU-min a run |
+|---|---|---|---|---|
+| tt | fast | 45.3 / 49.2 | 1.766 | 14.3 / 13.8 |
+| tt | slow | 45.7 / 50.4 | 1.766 | 13.1 / 12.9 |
+| ss | fast | 44.9 / 50.8 | 1.594 | 13.3 / 13.3 |
+| ss | slow | 51.2 / 50.4 | 1.594 | 13.7 / 13.5 |
+| ff | fast | 46.5 / 49.2 | 1.940 | 20.4 / 21.6 |
+| ff | slow | 46.5 / 48.8 | 1.940 | 21.9 / 22.1 |
+| sf | fast | 53.5 / 49.6 | 1.941 | 16.2 / 16.4 |
+| sf | slow | 55.5 / 47.7 | 1.941 | 15.3 / 15.6 |
+| fs | fast | 45.7 / 49.6 | 1.590 | 15.5 / 15.8 |
+| fs | slow | 46.9 / 49.6 | 1.590 | 16.4 / 16.4 |
+
+A run peaks at 2.85 GB. The budget is 8 CPU-min a run, so the macro's cost is still open.
+
 ## Power-up values across supply and temperature
 
 The flip bench powers the array up through the header at 1.8 V, 27 C and then at 1.62 and
