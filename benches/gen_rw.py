@@ -2,6 +2,8 @@
 """Macro benches without the sequencer: writes benches/rw_macro.inc, access.sp, current.sp and leak.sp."""
 import pathlib
 
+import gen_loop_nodesets
+
 HERE = pathlib.Path(__file__).resolve().parent
 T = 20e-9
 EDGE = 0.2e-9
@@ -16,10 +18,9 @@ STEP_CAP = ["* 20 ns at most: every cell is written before it is read, so the po
 
 
 def array_cells():
-    """(instance, pull-up given the offset) of every cell and dummy of puf_array."""
-    cells = [(f"xr{r}c{c}", "xpl" if (r + c) % 2 == 0 else "xpr") for r in range(16) for c in range(16)]
-    cells += [(f"xdt{c}", "xpl") for c in range(16)] + [(f"xdb{c}", "xpr") for c in range(16)]
-    return cells + [(f"xdl{r}", "xpl") for r in range(18)] + [(f"xdr{r}", "xpr") for r in range(18)]
+    """(instance, pull-up given the offset) of every cell and dummy of puf_array, in the
+    checkerboard of benches/cell_offsets.inc that the loop bench's nodesets follow."""
+    return [(name, "xpl" if group_a else "xpr") for name, group_a in gen_loop_nodesets.cells()]
 
 
 def offsets():
