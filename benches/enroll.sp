@@ -105,6 +105,18 @@ xarr 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 .options klu
 
 .control
+set num_threads=1
+
+* Keep the loop state in the constants plot: a vector made after a transient lives in that
+* transient's plot, and the next transient hides it.
+let n0 = 0
+let nb = 0
+let steps = 0
+let above = 0
+let busy = 0
+let wsteps = 0
+let wv = 0
+
 * ---- power-up count
 tran 2n $&tstop
 meas tran tmid when v(vdda)=0.6 rise=1

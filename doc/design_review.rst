@@ -80,7 +80,7 @@ section.
      - three 1 mV items fill the 3 mV limit at sf hot
      - medium
      - 0.7 mV per item, Q/QB capacitance within 1.6 %, dummy ring
-     - open: imbalance search not run, array not drawn
+     - schematic figures within 0.25 mV at tt, both settings, and at ss slow; open: array not drawn
    * - R13 sigma-noise-widening
      - minimum pull-ups give sigma_b of 35 mV and too many unstable cells
      - medium
@@ -187,7 +187,8 @@ section.
    * - L15 imbalance-one-cell
      - a one-transient ladder puts rungs on different cells
      - medium
-     - open: two bracketing runs a orientation on the named cell
+     - the ladder is a first guess; the named cell is bracketed by its own value at zero and
+       one or two more transients (benches/imbalance.py)
      - imbalance rows
    * - L16 flips-cold
      - flips 25.0 and 25.8 % at tt fast, all at -40 C
@@ -201,7 +202,7 @@ section.
      - imbalance, enroll never ran
      - high
      - each bench runs whole at tt before it joins the configuration
-     - open for flip, imbalance, enroll, access, current, leak
+     - imbalance and enroll run whole at tt (datasheet); open for flip, access, current, leak
    * - L18 file-openings
      - files open with port lists and derivations
      - low

@@ -277,6 +277,95 @@ The slow-setting rows come from runs with a 2 ns cap at every point, which the s
 points allow (step bench figures in doc/failures.md). A fast-setting run with a 2 ns cap at the
 cold points changed 24.6 and 30.5 % of the cells: the solver, not the cells, set those values.
 
+## Systematic imbalance
+
+The systematic imbalance of a cell is the pull-up delvto that splits its power-up value evenly,
+in mV on the Q-side pull-up (positive: the cell favours Q = 1 by that much). The trim search
+(benches/imbalance.py) measures it on one named cell of each mirror orientation, with the
+header ramping the array at RSEL, the wordlines at VSS, the precharge on, and no mismatch.
+
+| orientation | cells (r, c) | named cell |
+|---|---|---|
+| R0 | r and c even | (8, 8) |
+| MY | r even, c odd | (8, 7) |
+| MX | r odd, c even | (7, 8) |
+| R180 | r and c odd | (7, 7) |
+
+The search is one ngspice session of two or three transients:
+
+1. A ladder of 25 offsets, from -24 to +24 mV and 0.25 mV apart within 1 mV of zero, is put on
+   the 25 interior cells of each orientation nearest its named cell, and the named cell stays
+   at zero. Each ladder must switch exactly once. The rungs where it switches, widened by one
+   rung on each side for the terms that differ from cell to cell, bracket the named cell.
+2. The named cell's own value at zero is one end of its bracket when zero lies inside, and the
+   second transient puts the named cell at the other end.
+3. A third transient runs only for an orientation whose bracket does not contain zero, with the
+   named cell at the bracket's first end.
+
+The figure of each orientation is the middle of its named cell's bracket, so it is good to
+half the bracket's width (0.125 to 0.25 mV near zero). The run fails if a ladder switches more
+than once, the named cell falls outside its bracket, a cell is undecided at the read, or a step
+exceeds the cap below. Every other cell and dummy carries the 60 mV checkerboard offset of the
+ramp bench, so it decides early and draws no crowbar current.
+
+The step is held near a cap from a start on VDDA until every cell that counts is decided, and
+may grow to 20 ns outside that window.
+
+| temperature | start (V of VDDA) | cap, fast ramp (ns) | cap, slow ramp (ns) |
+|---|---|---|---|
+| 27 and 85 C | 0.4 | 2 | 2 |
+| -40 C | 0.8 | 0.5 | 1 |
+
+A balanced cell alone decides at 0.68 to 0.95 V of VDDA at 27 and 85 C and at 1.06 to 1.30 V at
+-40 C. It splits within 0.02 mV of zero with these caps at every corner and ramp and with any
+start tried from 0.1 to 0.9 V that lies below its decision, and by up to 7.5 mV with 2 ns at -40 C
+(doc/failures.md). The run fails if the cells decide less than 0.2 V above the start. Cells are
+read when VDDA first reaches 90 % of VDD, and each transient stops at 92 %, before PWR_OK,
+because the step that sets PWR_OK can flip decided cells.
+
+Runs: `signoff sim signoff/subpuf.toml imbalance --corner C --at rsel=R` (schematic; the
+extracted array replaces puf_array once it is drawn). CPU time and peak memory are from the
+session's usage line.
+
+| corner | setting | R0 (mV) | MY (mV) | MX (mV) | R180 (mV) | transients | CPU-min | peak MB |
+|---|---|---|---|---|---|---|---|---|
+| tt (1.8 V, 27 C) | fast (rsel=0) | -0.25 | -0.25 | -0.25 | -0.25 | 2 | 1.1 | 1639 |
+| tt (1.8 V, 27 C) | slow (rsel=1) | -0.25 | -0.25 | -0.25 | -0.25 | 2 | 2.0 | 1642 |
+| ss (1.62 V, -40 C) | slow (rsel=1) | +0.25 | +0.25 | +0.25 | +0.25 | 2 | 4.4 | 1652 |
+| ss (1.62 V, -40 C) | fast (rsel=0) | -0.25 | -0.25 | -0.25 | -0.25 | 2 | 3.4 | 1647 |
+
+Every row is well inside the 3 mV limit of imbalance_max and imbalance_min. The schematic has
+one bitcell for all four orientations, so the four figures differ only by the solver, within
+one rung of zero. The orientation and edge terms appear once the array is drawn and extracted.
+The solver moves a figure by about one rung: with the window from 0.3 V, tt fast gave +0.125 and
+-0.125 mV (two orientations each) and ss slow +0.25 mV again. At ss, -40 C the ladders switch once
+near zero, so the pull-ups set the decision of a cell in the array there. The ff, sf and fs
+corners have not been run.
+
+The budget is 3 CPU-min a run. The warm runs meet it, and the cold ones do not, since the step
+is held near 1 ns or 0.5 ns over 0.4 to 0.5 V of VDDA in each transient.
+
+## Enrollment on transistors
+
+The enroll bench (benches/enroll.sp) replays both phases of the enrollment on the array, powered
+up through the header at the fast setting, with one mismatch draw a run. Stress enters as 2 mV of
+delvto a step on every conducting PMOS, added to the device's own delvto. Balancing holds all
+ones or all zeros, one step at a time, and powers up and counts after each step until the count
+is within 123 to 133, crosses 128, or 20 steps are used. Widening then gives the steps left to
+the losing pull-up of every cell, and a last power-up counts the cells that changed.
+
+Runs: `signoff sim signoff/subpuf.toml enroll --corner tt --samples 2` (schematic, rsel=0, step
+capped at 2 ns).
+
+| sample | ones at power-up | balancing steps | ones balanced | widening steps | cells changed by widening | ones after widening | cell (0,0) at 0.6 V (mV) | CPU-min | peak MB |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | 121 | 1 | 128 | 19 | 0 | 128 | -3.1 | 3.8 | 1670 |
+| 2 | 121 | 1 | 131 | 19 | 0 | 131 | -27.1 | 3.6 | 1670 |
+
+Both samples meet enroll_balanced (at most 5 from 128), enroll_widen_changed (0) and
+enroll_steps (at most 20). The two draws start from the same count by chance, and cell (0,0)'s
+node difference shows that they differ. Only tt has been run.
+
 ## Clear and abort
 
 The clear bench (benches/clear.sp) drives the whole macro from plain sources through 100 ohm at

@@ -418,3 +418,51 @@ Each entry: what failed, where it was seen, the cause, and the fix now in the de
   VDDA clamp's discharge during the 21 cycles of the program and the periphery's state are the
   suspects.
 - Fix: none yet; the clear_changed row stays open.
+
+## imbalance search: stopped at once on the netlist under sign-off
+- Seen: benches/imbalance.py stopped within seconds at its first transient.
+- Cause: its deck instantiated the header, and $SIGNOFF_NETLIST holds only the listed block
+  (puf_array with its bitcell and precharge).
+- Fix: the deck includes cells/header.spice from the project as the level above, and takes the
+  array from $SIGNOFF_NETLIST, so that the extracted array replaces the schematic once it is
+  drawn.
+
+## imbalance search: decided cells flipped by the step that set PWR_OK
+- Seen: a trial deck of the search at tt, fast setting (schematic, step held near 1.5 ns while
+  the cells decided and 20 ns after): cell (3,3), with 40 mV more drive on its Q-side pull-up,
+  held Q = 1.798 V and QB = 0 at 3.096 us. The next step (8 ns) set the ramp-done latch, VDDA
+  fell to 1.634 V, and the cell came out at Q = 0. At the end of the run most of the 25 ladder
+  cells held values unrelated to their offsets, and eight sat at Q = QB = 0.75 V.
+- Cause: a long step over the ramp-done kick, as in the clear bench: the solver lands on the
+  other state of cells that were decided.
+- Fix: the search reads every cell when VDDA first reaches 90 % of VDD and stops each
+  transient at 92 %, before PWR_OK (near 93 %). The run fails if PWR_OK is already high at the
+  read. The benches that read cells after PWR_OK (flip, macro) cap their step at 2 ns or less
+  through the whole ramp.
+
+## imbalance search: 2 ns steps at -40 C on the slow ramp
+- Seen: one balanced cell (bitlines at VDDA, wordline at VSS, a linear ramp of 6 us to VDD at
+  ss, 1.62 V, -40 C, a one-cell deck not kept), bisected for an even split with the search's
+  step window: with the step held near 2 ns it split at -0.07, +0.48, -0.95 and -3.8 mV as the
+  window began at 0.1, 0.3, 0.5 and 0.7 V of VDDA; near 1 ns, within 0.02 mV for all four. On
+  the fast ramp at -40 C, 2 ns gave +1.1 mV with the bitlines at VSS and -7.5 mV at VDDA.
+- Cause: the step, as in the step bench. The slow ramp at the cold slow corner is not as
+  forgiving as the step bench's typical cell suggested.
+- Fix: the search holds its step near 0.5 ns on the fast ramp and 1 ns on the slow ramp at
+  -40 C, and 2 ns at 27 and 85 C. With those steps the balanced cell split within 0.02 mV of
+  zero at each of the five corners on both ramps, for every start tried from 0.1 to 0.9 V of
+  VDDA that lies below its decision. The search starts its window at 0.4 V, and at 0.8 V at
+  -40 C, where the cells decide above 1 V.
+
+## enroll bench: lost its loop state after the first balancing step
+- Seen: `signoff sim signoff/subpuf.toml enroll --corner tt --samples 2` (schematic, sample 1):
+  the first power-up and one balancing transient ran, then every cell line of that step printed
+  `Error: &steps: no such variable` in place of its step number, the balancing loop ended, and
+  the widening took its step count from nothing.
+- Cause: a vector made by `let` after a transient lives in that transient's plot, and the next
+  `tran` makes a new current plot that hides it. The loop's state (steps, above, busy, the
+  counts) was first made after the first transient.
+- Fix: the deck makes its loop state before the first transient, in the constants plot, which
+  every later plot sees, and `let` then updates it in place. The imbalance search keeps the ends
+  that it carries from one transient to the next as control variables (`set`) for the same
+  reason.
