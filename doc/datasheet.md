@@ -331,19 +331,27 @@ session's usage line.
 |---|---|---|---|---|---|---|---|---|
 | tt (1.8 V, 27 C) | fast (rsel=0) | -0.25 | -0.25 | -0.25 | -0.25 | 2 | 1.1 | 1639 |
 | tt (1.8 V, 27 C) | slow (rsel=1) | -0.25 | -0.25 | -0.25 | -0.25 | 2 | 2.0 | 1642 |
-| ss (1.62 V, -40 C) | slow (rsel=1) | +0.25 | +0.25 | +0.25 | +0.25 | 2 | 4.4 | 1652 |
 | ss (1.62 V, -40 C) | fast (rsel=0) | -0.25 | -0.25 | -0.25 | -0.25 | 2 | 3.4 | 1647 |
+| ss (1.62 V, -40 C) | slow (rsel=1) | +0.25 | +0.25 | +0.25 | +0.25 | 2 | 4.4 | 1652 |
+| ff (1.98 V, -40 C) | fast (rsel=0) | -0.125 | -0.125 | -0.125 | -0.125 | 2 | 1.6 | 1639 |
+| ff (1.98 V, -40 C) | slow (rsel=1) | -0.125 | +0.25 | -0.125 | +0.25 | 2 | 1.9 | 1642 |
+| sf (1.98 V, 85 C) | fast (rsel=0) | +0.125 | +0.125 | +0.125 | +0.125 | 2 | 0.9 | 1638 |
+| sf (1.98 V, 85 C) | slow (rsel=1) | +0.125 | +0.125 | +0.125 | +0.125 | 2 | 1.1 | 1639 |
+| fs (1.62 V, -40 C) | fast (rsel=0) | -0.25 | -0.25 | -0.25 | -0.25 | 2 | 2.5 | 1644 |
+| fs (1.62 V, -40 C) | slow (rsel=1) | -0.25 | -0.25 | -0.25 | -0.25 | 2 | 2.7 | 1646 |
 
-Every row is well inside the 3 mV limit of imbalance_max and imbalance_min. The schematic has
-one bitcell for all four orientations, so the four figures differ only by the solver, within
-one rung of zero. The orientation and edge terms appear once the array is drawn and extracted.
-The solver moves a figure by about one rung: with the window from 0.3 V, tt fast gave +0.125 and
--0.125 mV (two orientations each) and ss slow +0.25 mV again. At ss, -40 C the ladders switch once
-near zero, so the pull-ups set the decision of a cell in the array there. The ff, sf and fs
-corners have not been run.
+Every run is well inside the 3 mV limit of imbalance_max and imbalance_min: the figures lie
+from -0.25 to +0.25 mV. The schematic has one bitcell for all four orientations, so the four
+figures differ only by the solver, within one rung of zero. The orientation and edge terms
+appear once the array is drawn and extracted. The solver moves a figure by about one rung: with
+the window from 0.3 V, tt fast gave +0.125 and -0.125 mV (two orientations each) and ss slow
++0.25 mV again. At the cold corners the ladders switch once near zero, so the pull-ups set the
+decision of a cell in the array there, with its bitlines precharged.
 
-The budget is 3 CPU-min a run. The warm runs meet it, and the cold ones do not, since the step
-is held near 1 ns or 0.5 ns over 0.4 to 0.5 V of VDDA in each transient.
+The budget is 3 CPU-min a run. Eight runs meet it, and the two at ss do not (3.4 and 4.4
+CPU-min), since there the step is held near 0.5 ns or 1 ns over about 0.5 V of the ramp in each
+transient. The ten runs take 21.6 CPU-min against the bench's 30, and 4.7 minutes of wall time
+at the most.
 
 ## Enrollment on transistors
 
