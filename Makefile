@@ -2,6 +2,8 @@
 #   make         build everything from source (the sequencer for d_cosim, the generated netlists)
 #   make id      power the array up through the header at typical (tt, 1.8 V, 27 C, fast ramp) and print its 256-bit ID
 #   make test    the tests that CI runs: unit tests, the whole sign-off, the pending list
+#   make crossings  each block's short bench at the crossings of the supply, temperature, process and passives ranges (outside CI)
+#   make plots   the datasheet's plots, from runs of the short benches at the five corners (outside CI)
 SHELL := /bin/bash
 PYTHON ?= python3
 export TMPDIR ?= /tmp
@@ -11,7 +13,7 @@ export TMPDIR ?= /tmp
 RUN_PEAK_MB ?= 3000
 JOBS ?= $(shell awk -v peak=$(RUN_PEAK_MB) '/^MemTotal/ {n = int($$2 / 1024 / peak) - 1; print (n < 1 ? 1 : n)}' /proc/meminfo)
 
-.PHONY: all build generated test unit signoff pending id clean
+.PHONY: all build generated test unit signoff pending id crossings plots clean
 all: build
 
 -include rtl/rtl.mk
@@ -49,6 +51,18 @@ test: build unit
 id: build
 	signoff sim signoff/subpuf.toml macro --corner tt --samples 2 --at rsel=0
 	@$(PYTHON) benches/macro_post.py --id build/signoff/subpuf.sim.macro/spec/macro/tt_rsel_0.0_sample_1
+
+# each block's shortest bench at the range crossings, one run at a time; table in build/crossings/results.md
+crossings: build
+	$(PYTHON) benches/crossings.py
+
+# runs for the datasheet's plots, one at a time, then the PNGs in doc/
+plots: build
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
+	signoff sim signoff/subpuf.toml ramp --corner tt,ss,ff,sf,fs --at rsel=0,1 -j 1 --out build/plots/ramp
+	signoff sim signoff/subpuf.toml column --corner tt,ss,ff,sf,fs -j 1 --out build/plots/column
+	signoff sim signoff/subpuf.toml powerup --corner tt --samples 2 -j 1 --out build/plots/powerup
+	$(PYTHON) doc/plots.py --runs build/plots
 
 clean:
 	rm -rf build

@@ -344,6 +344,8 @@ end
 if fail > 0
   echo "Error: ramp bench failed"
 end
+* for the datasheet's plot (doc/plots.py)
+wrdata ramp.txt v(vdda) v(pwr_ok) v(pwr_en)
 * print CPU time and peak memory
 shell echo usage: cpu_ticks `cut -d" " -f14,15 /proc/$$/stat` peak `grep VmHWM /proc/$$/status`
 .endc

@@ -1,15 +1,6 @@
 #!/usr/bin/env python3
-"""Draws the datasheet's two plots (schematic simulations):
-  doc/powerup.png  VDDA, PWR_OK and two cells' nodes through a power-up at the fast ramp,
-                   from a run of benches/powerup.sp (its pu.txt);
-  doc/read.png     one column at 50 MHz timing: reads, writes, bitlines and the sense output,
-                   from a run of benches/column.sp (its col.txt).
-
-    python3 doc/plots.py POWERUP_RUN_FOLDER COLUMN_RUN_FOLDER
-e.g. build/signoff/subpuf.sim.powerup/spec/powerup/tt_rsel_0.0_sample_1 and
-build/signoff/subpuf.sim.column/spec/column/tt (after `signoff sim signoff/subpuf.toml powerup
---corner tt --samples 2` and `... column --corner tt`). wrdata writes time and value of each vector.
-"""
+# Datasheet plots from the benches' wrdata files
+import argparse
 import pathlib
 import sys
 
@@ -20,17 +11,33 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 HERE = pathlib.Path(__file__).resolve().parent
+CORNERS = {
+    "tt": "tt 1.8 V 27 C",
+    "ss": "ss 1.62 V -40 C",
+    "ff": "ff 1.98 V -40 C",
+    "sf": "sf 1.98 V 85 C",
+    "fs": "fs 1.62 V -40 C",
+}
+COLORS = {"tt": "black", "ss": "tab:blue", "ff": "tab:red", "sf": "tab:green", "fs": "tab:orange"}
+COLUMN = ["GCLK", "WL3", "WL12", "PCH_B", "SAE", "BL", "BLB", "Q", "cell 3 Q", "cell 12 Q", "WEN"]
 
 
 def load(path, names):
+    if not path.is_file():
+        raise SystemExit(f"plots: {path} is missing (run `make plots`)")
     data = np.loadtxt(path)
     if data.ndim != 2 or data.shape[1] != 2 * len(names):
         raise SystemExit(f"{path}: expected {2 * len(names)} columns, found {data.shape}")
     return data[:, 0], {name: data[:, 2 * k + 1] for k, name in enumerate(names)}
 
 
-def powerup(folder):
-    t, v = load(pathlib.Path(folder) / "pu.txt", ["VDDA", "PWR_OK", "cell 0,0 Q", "cell 0,0 QB", "cell 0,1 Q", "cell 0,1 QB"])
+def run_folder(runs, bench, corner, suffix=""):
+    return runs / bench / "spec" / bench / f"{corner}{suffix}"
+
+
+def powerup(runs):
+    folder = run_folder(runs, "powerup", "tt", "_rsel_0.0_sample_1")
+    t, v = load(folder / "pu.txt", ["VDDA", "PWR_OK", "cell 0,0 Q", "cell 0,0 QB", "cell 0,1 Q", "cell 0,1 QB"])
     fig, ax = plt.subplots(figsize=(6, 3.2), dpi=100)
     for name, trace in v.items():
         ax.plot(t * 1e6, trace, label=name, lw=1.2 if name in ("VDDA", "PWR_OK") else 0.9)
@@ -43,8 +50,8 @@ def powerup(folder):
     fig.savefig(HERE / "powerup.png")
 
 
-def read(folder):
-    t, v = load(pathlib.Path(folder) / "col.txt", ["GCLK", "WL3", "WL12", "PCH_B", "SAE", "BL", "BLB", "Q", "cell 3 Q", "cell 12 Q", "WEN"])
+def read(runs):
+    t, v = load(run_folder(runs, "column", "tt") / "col.txt", COLUMN)
     ns = t * 1e9
     fig, axes = plt.subplots(3, 1, figsize=(6, 5.2), dpi=100, sharex=True)
     for name in ("GCLK", "WL3", "WL12", "PCH_B", "SAE", "WEN"):
@@ -62,7 +69,65 @@ def read(folder):
     fig.savefig(HERE / "read.png")
 
 
+def corner_panels(titles, xlabel, suptitle, name, draw):
+    fig, axes = plt.subplots(1, 2, figsize=(7, 3.2), dpi=100, sharey=True)
+    for corner, label in CORNERS.items():
+        draw(axes, corner, dict(color=COLORS[corner], lw=1.0, label=label), dict(color=COLORS[corner], lw=0.8, ls="--"))
+    for ax, title in zip(axes, titles):
+        ax.set_title(title, fontsize=8)
+        ax.set_xlabel(xlabel)
+        ax.grid(alpha=0.3)
+    axes[0].set_ylabel("V")
+    axes[1].legend(fontsize=6, loc="center right")
+    fig.suptitle(suptitle, fontsize=8)
+    fig.tight_layout()
+    fig.savefig(HERE / name)
+
+
+def ramp(runs):
+    def draw(axes, corner, solid, dashed):
+        for ax, rsel in zip(axes, (0, 1)):
+            t, v = load(run_folder(runs, "ramp", corner, f"_rsel_{rsel}.0") / "ramp.txt", ["VDDA", "PWR_OK", "PWR_EN"])
+            ax.plot(t * 1e6, v["VDDA"], **solid)
+            ax.plot(t * 1e6, v["PWR_OK"], **dashed)
+
+    titles = [f"{setting} setting (rsel={rsel}): VDDA solid, PWR_OK dashed" for rsel, setting in ((0, "fast"), (1, "slow"))]
+    corner_panels(titles, "time (us)", "header ramp into the array, five corners, no mismatch (schematic)", "ramp.png", draw)
+
+
+def column(runs):
+    # Take the write of 1 into row 3 (cycle from 62 ns) and its read-back (from 122 ns).
+    def draw(axes, corner, solid, dashed):
+        t, v = load(run_folder(runs, "column", corner) / "col.txt", COLUMN)
+        ns = t * 1e9
+        write = (ns >= 62) & (ns <= 70)
+        axes[0].plot(ns[write] - 62, v["cell 3 Q"][write], **solid)
+        axes[0].plot(ns[write] - 62, v["BLB"][write], **dashed)
+        reading = (ns >= 122) & (ns <= 130)
+        axes[1].plot(ns[reading] - 122, v["Q"][reading], **solid)
+        axes[1].plot(ns[reading] - 122, v["BLB"][reading], **dashed)
+
+    titles = ["write 1 into row 3: cell Q solid, BLB dashed", "read row 3 back: sense output Q solid, BLB dashed"]
+    corner_panels(titles, "time from GCLK rise (ns)", "one column at 50 MHz timing, five corners (schematic)", "column.png", draw)
+
+
+PLOTS = {"powerup": powerup, "read": read, "ramp": ramp, "column": column}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Draw the datasheet's plots from signoff sim runs.")
+    parser.add_argument("--runs", default="build/plots", help="folder holding one --out folder a bench")
+    parser.add_argument("plots", nargs="*", help=f"some of {', '.join(PLOTS)} (default: all)")
+    args = parser.parse_args(argv)
+    unknown = [name for name in args.plots if name not in PLOTS]
+    if unknown:
+        parser.error(f"unknown plot {', '.join(unknown)}")
+    runs = pathlib.Path(args.runs)
+    for name in args.plots or PLOTS:
+        print(f"plots: drawing doc/{name}.png", flush=True)
+        PLOTS[name](runs)
+    return 0
+
+
 if __name__ == "__main__":
-    powerup(sys.argv[1])
-    read(sys.argv[2])
-    print("wrote doc/powerup.png and doc/read.png")
+    sys.exit(main())

@@ -158,7 +158,8 @@ seconds are read from each run's usage line. In the ramp and loop benches each c
 | fs (1.62 V, -40 C) | slow (rsel=1) | 5.84 | refused (96.2) | 8.9 | 0.79 | -124 | 3.4 | 87 / 75 / 1.2 |
 
 Every ramp run sets PWR_OK exactly once, and no glitch run (a 0.3 V, 20 ns step on VDDA at 85 %
-of the ramp) sets it at all. ramp_time is met at all ten runs, 1.39 to 6.51 us. header_stability
+of the ramp) sets it at all. Outside these corners, at sf, 1.62 V, -40 C and the slow setting,
+PWR_OK sets, clears and sets again within 2.2 ns (doc/crossings.md). ramp_time is met at all ten runs, 1.39 to 6.51 us. header_stability
 is met at nine runs, 52.3 deg at ss fast being the lowest. At fs slow the loop bench refuses the
 run: the array's cells are still resolving at mid-ramp, and the .op switch current is
 1.37 times (C_L + C_M) dV/dt. The figure printed there, 96.2 deg, is not a result. The slope
@@ -339,9 +340,24 @@ with the time step. doc/failures.md holds both findings.
 
 ## Plots
 
-- doc/powerup.png: VDDA, PWR_OK and two cells through a fast ramp at tt (powerup bench).
-- doc/read.png: the column bench at tt: reads of 0 and 1, two writes, read-back.
-Both drawn by doc/plots.py from the benches' wrdata files.
+`make plots` runs the benches below with `signoff sim` (schematic, no mismatch except where a
+sample is named), one run at a time into build/plots/, and doc/plots.py draws the PNGs from the
+benches' wrdata files.
+
+- doc/ramp.png: VDDA and PWR_OK against time at the fast (rsel=0) and slow (rsel=1) settings,
+  the header ramping the array, at the five corners. From `signoff sim signoff/subpuf.toml ramp
+  --corner tt,ss,ff,sf,fs --at rsel=0,1` (ten runs). The short steps on VDDA after PWR_OK are the
+  bench's 20 reads, and VDDA falls at the end as PWR_EN falls and the clamp empties it.
+- doc/column.png: a write of 1 into row 3 and the read of row 3 that follows it, at the five
+  corners, each cycle from its GCLK rise. The write panel shows the cell's Q and BLB, the read
+  panel the sense output Q and BLB. From `signoff sim signoff/subpuf.toml column --corner
+  tt,ss,ff,sf,fs` (five runs).
+- doc/read.png: the whole column sequence at tt (reads of 0 and 1, two writes, read-back), from
+  the tt run of the same command.
+- doc/powerup.png: VDDA, PWR_OK and two cells through a fast ramp at tt, from `signoff sim
+  signoff/subpuf.toml powerup --corner tt --samples 2`, sample 1.
+
+The runs at the crossings of the supply, temperature and passive corners are in doc/crossings.md.
 
 ## Known limits of this cut
 

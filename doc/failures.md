@@ -418,3 +418,26 @@ Each entry: what failed, where it was seen, the cause, and the fix now in the de
   VDDA clamp's discharge during the 21 cycles of the program and the periphery's state are the
   suspects.
 - Fix: none yet; the clear_changed row stays open.
+
+## header: PWR_OK sets, clears and sets again at sf, 1.62 V, -40 C, slow setting (open)
+- Seen: the ramp bench at the crossing sf, 1.62 V, -40 C, typical passives, rsel=1 (`make
+  crossings`, schematic) gives pwrok_edges = 3. PWR_OK rises at 9.786 us, falls to 0 V 1.4 ns
+  later and rises again 0.8 ns after that, so RAMP is high again for about 0.7 ns. The same
+  deck with a 1 ns maximum step gives 3 edges too. The fast setting there, the other five
+  crossings and the five corners give 1.
+- Cause: the Schmitt trigger's keeper releases SETF when its skewed inverter (x7 0.42/4 PMOS
+  against x8 3/0.15 NMOS) lifts AI past the threshold of the next inverter, so AI sits at that
+  threshold (0.73 V) when the latch sets. The set turns on xfh, which pulls F from 0.38 to
+  0.08 V within 1.3 ns. That fall couples through the gates of x7 and x8 onto AI, which drops
+  to 0.61 V while x7 (a slow PMOS at sf and -40 C) recovers it only slowly. AH then rises to
+  0.92 V, x10 pulls SETF to 0.3 V, and the reset keeper xkq clears Q. Once AI recovers, SETF
+  and Q rise again.
+- Fix: none yet (the header's keeper must release SETF with margin, or keep it released once
+  Q is set). The case is a crossing run in doc/crossings.md.
+
+## crossing runs: a figure named errors read as an error line
+- Seen: the first crossing run of the column bench failed with `errors = 0` given as its problem.
+- Cause: the script took every log line that begins with "error" as an ngspice error, and the
+  column bench's figure is named errors.
+- Fix: an error line is the word error on its own (`Error:`, `ERROR`), and a test keeps
+  `errors = 0` apart from it.
