@@ -103,7 +103,10 @@ xarr 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 .options klu
 
 .control
-tran 2n $&tstop 0 20n
+set num_threads=1
+* 2 ns step cap, as the step bench checks it at 27 and 85 C: with 20 ns, one step at 94 % of
+* VDDA pulled it down by 165 mV and flipped decided cells (half the cells differ in sample 1)
+tran 2n $&tstop 0 2n
 rusage time
 rusage tranpoints
 meas tran tmid when v(vdda)=0.6 rise=1

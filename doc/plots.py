@@ -36,7 +36,7 @@ def run_folder(runs, bench, corner, suffix=""):
 
 
 def powerup(runs):
-    folder = run_folder(runs, "powerup", "tt", "_rsel_0.0_sample_1")
+    folder = run_folder(runs, "powerup", "tt", "_sample_1")
     t, v = load(folder / "pu.txt", ["VDDA", "PWR_OK", "cell 0,0 Q", "cell 0,0 QB", "cell 0,1 Q", "cell 0,1 QB"])
     fig, ax = plt.subplots(figsize=(6, 3.2), dpi=100)
     for name, trace in v.items():

@@ -355,7 +355,7 @@ benches' wrdata files.
 - doc/read.png: the whole column sequence at tt (reads of 0 and 1, two writes, read-back), from
   the tt run of the same command.
 - doc/powerup.png: VDDA, PWR_OK and two cells through a fast ramp at tt, from `signoff sim
-  signoff/subpuf.toml powerup --corner tt --samples 2`, sample 1.
+  signoff/subpuf.toml powerup --corner tt --samples 2`, sample 1, with the deck's 2 ns step cap.
 
 The runs at the crossings of the supply, temperature and passive corners are in doc/crossings.md.
 

@@ -441,3 +441,13 @@ Each entry: what failed, where it was seen, the cause, and the fix now in the de
   column bench's figure is named errors.
 - Fix: an error line is the word error on its own (`Error:`, `ERROR`), and a test keeps
   `errors = 0` apart from it.
+
+## powerup bench: a 20 ns step cap decided the cells
+- Seen: the powerup bench at tt, sample 1 (`signoff sim signoff/subpuf.toml powerup --corner tt
+  --samples 2`, schematic), run for the datasheet's plot, shows VDDA falling by 165 mV at
+  2.82 us, 0.6 us before PWR_OK, and cell (0,1) flipping from 0 to 1 at that moment. The same
+  deck with a 2 ns step cap has no such fall, sets PWR_OK at 3.09 us instead of 3.43 us, and 126
+  of the 255 cells compared differ from the 20 ns run.
+- Cause: the deck capped the step at 20 ns, ten times the cap that the step bench checks for
+  decisions at 27 and 85 C, so single solver steps set the cells' values.
+- Fix: the deck caps the step at 2 ns, and doc/powerup.png is drawn from that run.
