@@ -112,17 +112,27 @@ rd14 d14_s d14 100
 rd15 d15_s d15 100
 
 * Keep the step near 3 ns for 200 ns after each PWR_EN rise, while VDDA is between 0.1 and
-* 1.4 V (the cells decide, later at ss than at tt) and between 85 and 97 % of VDD (PWR_OK sets).
-* With a 20 ns step cells stay at their metastable point past PWR_OK, and the step that sets the
-* ramp-done latch drops VDDA by 150 mV and flips decided cells. The truncation error of a 30 ns
-* sine on a node of its own sets the step; nothing else sees it.
-renrc pwr_en_g enrc 100k
-cenrc enrc 0 1p
-bfine fine 0 v = (v(pwr_en_g) / {vdd} * (1 - v(enrc) / {vdd})
-+ + 0.25 * (1 + tanh((v(xdut.vdda) - 0.1) / 20m)) * (1 - tanh((v(xdut.vdda) - 1.4) / 20m))
-+ + 0.25 * (1 + tanh((v(xdut.vdda) - {0.85*vdd}) / 20m)) * (1 - tanh((v(xdut.vdda) - {0.97*vdd}) / 20m)))
-+ * sin(6.283185 * time / 30n)
+* 1.4 V (the cells decide, later at ss than at tt), and from 85 % of VDD until PWR_OK (the
+* ramp-done set). With a 20 ns step cells stay at their metastable point past PWR_OK, and the
+* step that sets the ramp-done latch drops VDDA by 150 mV and flips decided cells. The truncation
+* error of a 30 ns sine on a node of its own sets the step; nothing else sees it.
+* The sine's phase restarts at each PWR_EN rise (ph, in us since the rise), so every power-up
+* starts with the same steps. It restarts in the idle cycle, where every band is closed.
+vph ph 0 pwl(0 0 {ta} 0 {tb-10n} {(tb-10n-ta)/1u} {tb-9n} 0 {tb} 0 {tc-10n} {(tc-10n-tb)/1u}
++ {tc-9n} 0 {tc} 0 {td-10n} {(td-10n-tc)/1u} {td-9n} 0 {td} 0 {tstop} {(tstop-td)/1u})
+bfine fine 0 v = (v(pwr_en_g) / {vdd} * 0.5 * (1 - tanh((v(ph) - 0.2) / 5m))
++ + 0.25 * (1 + tanh((v(xdut.vdda) - 0.1) / 5m)) * (1 - tanh((v(xdut.vdda) - 1.4) / 5m))
++ + 0.25 * (1 + tanh((v(xdut.vdda) - {0.85*vdd}) / 5m)) * (1 - tanh((v(pwr_ok) - {vdd/2}) / 50m)))
++ * sin(6.283185 * v(ph) / 0.03)
 cfine fine 0 1p
+
+* Hold the step near 1 ns while VDDA is between 0.5 and 1.25 V, where the cells snap to the
+* rails. A cell half way there (Q - QB of 0.3 V at 0.88 V of VDDA) came out of one 4.3 ns step
+* on the opposite rail, and such reversals made up every cell that differed between two equal
+* power-ups.
+bsnap snap 0 v = 0.25 * (1 + tanh((v(xdut.vdda) - 0.5) / 5m)) * (1 - tanh((v(xdut.vdda) - 1.25) / 5m))
++ * sin(6.283185 * v(ph) / 0.01)
+csnap snap 0 1p
 
 xdut vdd 0 vddh clk ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 pwr_en rsel_m clr pwr_ok subpuf

@@ -37,6 +37,14 @@ xnb n1 B n2  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.
 xnc n2 C VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends rd_nand3
 
+* delay stage: an inverter pair with long channels (1.0 and 1.6 um), about 1.5 ns at tt
+.subckt rd_dly A Y VDD VSS
+xpa n1 A  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xna n1 A  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpb Y  n1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnb Y  n1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends rd_dly
+
 * wordline driver: NAND3 and a 2.0/1.0 inverter
 .subckt rd_wldrv A B C WL VDD VSS
 xg A B C wlb VDD VSS rd_nand3
@@ -44,8 +52,19 @@ xd wlb WL VDD VSS rd_inv wn=1.0 wp=2.0
 .ends rd_wldrv
 
 .subckt rowdec A0 A1 A2 A3 WLEN CLRI WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WLR VDD VSS
-* clear: CLRB = not CLRI; each predecoded line is NAND(NAND(x, y), CLRB), forced to 1 by a clear
+* clear: CLRB = not CLRI; each predecoded line is NAND(NAND(x, y), CLRP), forced to 1 by a clear
 xcb CLRI clrb VDD VSS rd_inv
+* CLRP = CLRB and CLRB delayed: the predecoders stay forced for about 6 ns after the clear (3.9
+* to 8.5 ns at ff and ss, -40 C), so that every wordline falls through WLE alone and is down,
+* within 1 ns, before they let go. A wordline whose predecoded lines fall with WLE falls faster,
+* and the charge that its access devices leave in the cells then follows the address of the last
+* access (up to 28 mV of Q - QB at the next ramp). The idle cycle before PWR_EN rises is 20 ns.
+xcd1 clrb cd1 VDD VSS rd_dly
+xcd2 cd1 cd2 VDD VSS rd_dly
+xcd3 cd2 cd3 VDD VSS rd_dly
+xcd4 cd3 clrd VDD VSS rd_dly
+xcp1 clrb clrd clpn VDD VSS rd_nand2
+xcp2 clpn clrp VDD VSS rd_inv
 * address complements
 xia0 A0 a0b VDD VSS rd_inv
 xia1 A1 a1b VDD VSS rd_inv
@@ -56,21 +75,21 @@ xwe1 WLEN wlenb VDD VSS rd_inv
 xwe2 wlenb clrb wle VDD VSS rd_nand2
 * predecoders: PA from A1 A0, PB from A3 A2 (each line drives 4 NAND3 inputs)
 xpa0n a0b a1b pa0n VDD VSS rd_nand2
-xpa0 pa0n clrb pa0 VDD VSS rd_nand2
+xpa0 pa0n clrp pa0 VDD VSS rd_nand2
 xpa1n A0 a1b pa1n VDD VSS rd_nand2
-xpa1 pa1n clrb pa1 VDD VSS rd_nand2
+xpa1 pa1n clrp pa1 VDD VSS rd_nand2
 xpa2n a0b A1 pa2n VDD VSS rd_nand2
-xpa2 pa2n clrb pa2 VDD VSS rd_nand2
+xpa2 pa2n clrp pa2 VDD VSS rd_nand2
 xpa3n A0 A1 pa3n VDD VSS rd_nand2
-xpa3 pa3n clrb pa3 VDD VSS rd_nand2
+xpa3 pa3n clrp pa3 VDD VSS rd_nand2
 xpb0n a2b a3b pb0n VDD VSS rd_nand2
-xpb0 pb0n clrb pb0 VDD VSS rd_nand2
+xpb0 pb0n clrp pb0 VDD VSS rd_nand2
 xpb1n A2 a3b pb1n VDD VSS rd_nand2
-xpb1 pb1n clrb pb1 VDD VSS rd_nand2
+xpb1 pb1n clrp pb1 VDD VSS rd_nand2
 xpb2n a2b A3 pb2n VDD VSS rd_nand2
-xpb2 pb2n clrb pb2 VDD VSS rd_nand2
+xpb2 pb2n clrp pb2 VDD VSS rd_nand2
 xpb3n A2 A3 pb3n VDD VSS rd_nand2
-xpb3 pb3n clrb pb3 VDD VSS rd_nand2
+xpb3 pb3n clrp pb3 VDD VSS rd_nand2
 * wordline drivers, row r = 4 * (A3 A2) + (A1 A0)
 xwl0 pa0 pb0 wle WL0 VDD VSS rd_wldrv
 xwl1 pa1 pb0 wle WL1 VDD VSS rd_wldrv
