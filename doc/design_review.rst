@@ -100,7 +100,7 @@ section.
      - a clear that fails passes every row when the array starts empty
      - high
      - a written pattern, CLR, power-up, every cell back to its own value (L9)
-     - clear bench built: 13 and 8 cells differ at tt (clear_changed, open)
+     - clear bench built: no cell differs at tt, 5 and 6 at ss (clear_changed, open)
    * - C3 noise-units
      - node noise divided into a delvto offset uses half the margin
      - medium
@@ -153,8 +153,9 @@ section.
      - the macro powered up twice to show the clear
      - medium
      - one power-up a macro run; the clear, a reset in a write and an aborted ramp in their own
-       bench (benches/clear.sp, about 10 CPU-min a run, not short); 13 and 8 cells still differ
-       at tt after the clear: open
+       bench (benches/clear.sp, 10 CPU-min a run at tt, 13.5 at ss, not short); the cells came
+       back after the clear at tt once every wordline fell through WLE at the clear's end and the
+       step was held near 1 ns where the cells snap; 5 and 6 cells still differ at ss: open
      - macro bench (one PWR_OK rise); clear_changed at every corner
    * - L10 generated-decks
      - 1,131 generated lines of PWL, repeated probe lists

@@ -23,7 +23,9 @@ nothing is drawn or extracted yet. Each figure names the run that made it.
 
 1. Off and clear: PWR_EN = 0 (header off, VDDA clamped), CLR = 1 for 16 cycles, CLR = 0. While
    PWR_EN is low the write drivers hold every bitline at VSS and the precharge is off, so the
-   clear's release leaves no charge on the bitlines for the next power-up to read.
+   clear's release leaves no charge on the bitlines for the next power-up to read. The row
+   decoder lets every wordline fall through the same path as CLR ends, whatever address the
+   last access left in the flops, so the fall leaves the same charge in the cells each time.
 2. Power-up: PWR_EN = 1 at RSEL; the bitline hold lets go while VDDA is still near 0 V. No
    access until PWR_OK and 4 cycles of settling.
 3. Read: CLK rise -> wordline (self-timed, about 4 ns at tt) -> split -> SAE -> Q; precharge
@@ -294,48 +296,52 @@ every cell 200 ns after each PWR_OK:
 The run fails on a missing measure, a PWR_OK edge count other than one in A, B and D and none in
 C, PWR_OK still high two cycles after PWR_EN falls, an abort outside 30 to 70 % of VDD, a cell
 sample with Q and QB less than half of VDD apart, or a probed node more than 0.6 V beyond the
-rails. Runs: `signoff sim signoff/subpuf.toml clear --corner C --samples 2` (schematic, rsel=0).
-The tt and ff rows are from this deck. The ss rows marked "step held to 1 V" are from its
-previous version (commit d791a22), whose fine-step band ended at 1 V of VDDA, and the last ss row
-is the first sample's deck of that run with the band widened to 1.4 V, run by hand. sf and fs
-have not been run.
+rails. The solver's step is held near 1 ns while VDDA is between 0.5 and 1.25 V, where the cells
+snap to the rails, and near 3 ns for 200 ns after each PWR_EN rise, from 0.1 to 1.4 V and from
+85 % of VDD until PWR_OK. Longer steps there reverse cells and collapse the array
+(doc/failures.md).
+
+Runs: `signoff sim signoff/subpuf.toml clear --corner C --samples 2` (schematic, rsel=0), on the
+circuit whose row decoder lets every wordline fall through WLE at the end of the clear. sf and
+fs have not been run.
 
 | corner | sample | clear_changed | repeat_changed | abort_changed | PWR_OK edges A, B, C, D | VDDA at abort (%) | dq00 A / B (mV) | CPU-min | peak MB |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1 | 48 | 1 | 47 | 1, 1, 0, 1 | 49.8 | 548.8 / 549.9 | 7.7 | 2720 |
-| tt | 2 | 25 | 2 | 27 | 1, 1, 0, 1 | 49.8 | -369.2 / -403.0 | 7.7 | 2720 |
-| ss (step held to 1 V) | 1 | 29 | 29 | 30 | 1, 1, 0, 1 | 49.7 | -0.8 / 9.5 | 9.8 | 2720 |
-| ss (step held to 1 V) | 2 | 26 | 19 | 25 | 1, 1, 0, 1 | 49.7 | -4.8 / -14.8 | 9.8 | 2720 |
-| ss | 1 | 21 | 15 | 18 | 1, 1, 0, 1 | 49.7 | 8.4 / 30.9 | | |
-| ff | 1 | 30 | 7 | 35 | 1, 1, 0, 1 | 49.9 | 262.7 / 183.6 | 8.1 | 2720 |
-| ff | 2 | 27 | 6 | 31 | 1, 1, 0, 1 | 49.9 | -118.5 / -127.6 | 8.3 | 2720 |
-| tt, bitline hold | 1 | 13 | 107 | 110 | 1, 1, 0, 1 | | 25.9 / 80.4 | 10.2 | 2749 |
-| tt, bitline hold | 2 | 8 | 1 | 7 | 1, 1, 0, 1 | | -119.6 / -91.1 | 10.2 | 2749 |
+| tt | 1 | 0 | 0 | 0 | 1, 1, 0, 1 | 49.8 | -159.0 / -158.9 | 9.8 | 2772 |
+| tt | 2 | 0 | 1 | 1 | 1, 1, 0, 1 | 49.8 | 16.1 / 18.7 | 10.1 | 2773 |
+| ss | 1 | 6 | 6 | 8 | 1, 1, 0, 1 | 49.7 | -3.9 / -4.3 | 13.4 | 2777 |
+| ss | 2 | 5 | 6 | 9 | 1, 1, 0, 1 | 49.7 | -10.8 / -11.3 | 13.7 | 2785 |
+| ff | 1 | 11 | 8 | 5 | 1, 1, 0, 1 | 49.9 | -16.7 / -16.8 | 11.2 | 2767 |
+| ff | 2 | 6 | 3 | 5 | 1, 1, 0, 1 | 49.9 | -4.9 / -5.7 | 11.1 | 2767 |
 
-The rows above the last two are from the circuit before the bitline hold (the write drivers
-then let the bitlines float from the end of the clear). The last two are the present circuit at
-tt (same command); the other corners have not been run on it, and the sign-off runs all five.
-The hold cut clear_changed from 48 and 25 to 13 and 8 cells, and the row is still missed. In
-sample 1 the power-up after the aborted ramp differs from both A and B in over 100 cells, so an
-abort at half of VDDA leaves a history that the program's clear does not remove (doc/failures.md).
+clear_changed is met at tt and missed at ss and ff (signoff/pending), both at -40 C. At ss the
+counts fell from 21 to 29 cells before the wordline fix and the present step to 5 and 6, and at
+ff from 30 and 27 to 11 and 6. The step bench
+gives a balanced cell a false offset of about 1 mV at -40 C with a 1 ns step and under 0.1 mV
+with 0.5 ns, so the step where the cells snap is the first suspect at the cold corners.
+
+Before the wordline fix the same command gave clear_changed 48 and 25 at tt with floating
+bitlines after the clear and 13 and 8 with the bitline hold. The first sample's
+power-up after the abort then differed from A in 110 cells, through a solver collapse of the
+whole array at the ramp-done set, not through remanence. The aborted ramp is followed by the same
+program as every power-up: PWR_EN stays low from the abort (2.2 us at tt), and CLR runs for 16
+cycles before ramp D.
 
 In every run the 64 written cells took the complement (written_moved 64), no unwritten cell
-moved, the reads of rows 0 to 4 matched the cells, and VDDA stayed below 22 mV through each CLR.
+moved, the reads of rows 0 to 4 matched the cells, and VDDA stayed below 21 mV through each CLR.
 dq00 is cell (0,0)'s Q - QB when VDDA first reaches 0.6 V, the analog figure that moves with
 mismatch.
 
-The peak VDDH current over the whole run is 2.03 mA at tt, 1.22 mA at ss and 2.88 mA at ff. It
+The peak VDDH current over the whole run is 2.03 mA at tt, 1.21 mA at ss and 2.86 mA at ff. It
 comes from the accesses (the precharge refilling the bitlines after a read or write). The ramps
-draw at most 0.14 mA, the abort at most 0.21 mA and the reset in a write 0.38 to 2.06 mA (ss to
-ff). The architecture's budget names no peak for VDDH (only the header's bias, at most 15 uA
-while ramping), and nothing here approaches the tens of mA that CLR together with PWR_EN would
-draw.
+draw at most 0.06 mA, the abort at most 0.21 mA and the reset in a write 0.69 to 2.01 mA (ss to
+ff). The
+architecture's budget names no peak for VDDH (only the header's bias, at most 15 uA while
+ramping), and nothing here approaches the tens of mA that CLR together with PWR_EN would draw.
 
-clear_changed misses its limit of 0 in every run (signoff/pending). At tt the two power-ups that
-follow the accesses agree within 2 cells whatever came before them (the written complement or an
-aborted ramp), and at ff within 7, so the clear removes the written data, and the difference
-from A follows the state that the accesses leave in the periphery. At ss the counts still move
-with the time step. doc/failures.md holds both findings.
+A run costs 9.8 to 10.1 CPU-min at tt (about 11,200 solver points), 13.4 to 13.7 at ss (13,200
+to 13,500) and 11.1 to 11.2 at ff (10,000 to 10,200) against a budget of 10. The step near 1 ns where the cells snap adds about
+2,000 points to a run; the band edge that held the step at 3.7 ns after PWR_OK is gone.
 
 ## Plots
 

@@ -384,7 +384,7 @@ Each entry: what failed, where it was seen, the cause, and the fix now in the de
   three PWR_OK edges in each of two power-ups (rise, fall, rise), which the 30 ns run of the same
   sample does not: the ramp-done latch is still set by whichever step crosses its threshold.
 
-## clear bench: the power-ups after accesses differ from the one before them (open)
+## clear bench: the power-ups after accesses differ from the one before them
 - Seen: `signoff sim signoff/subpuf.toml clear --corner tt --samples 2` (schematic, fast ramp):
   48 and 25 of the 256 cells came up differently in the power-up after the written complement, a
   reset in a write and CLR (B) than in the first power-up (A), so clear_changed misses its limit
@@ -394,27 +394,71 @@ Each entry: what failed, where it was seen, the cause, and the fix now in the de
   cells apart, and B and D equal. The clear therefore removes the written data. What differs between A and
   B is the periphery's state, which the accesses change: the data latched in the write drivers,
   the sense amplifiers' held Q, and the address and WE flops in ctrl.
-- Cause: not confirmed. Once CLR ends with VDDA clamped, the falling wordlines, PCH_B and
-  write-driver gates couple the bitlines to about -0.29 V and the cell nodes to about -0.2 V, and
-  nothing holds them. The access devices then conduct below threshold into the cells through
-  the first microsecond of the ramp. The bitlines' exact levels follow the periphery's state (in
-  the write driver the AOI pull-up is stronger for one latched value, so its pull-down gate
-  falls at another speed when CLR ends), and they take part in the decision.
+- Cause: the release of the clear in the row decoder. While CLR is high every predecoded line
+  is forced to 1. As CLR fell, the lines that the address flops did not select fell together with
+  WLE, so each wordline fell at a speed set by how many of its NAND3 inputs dropped at once, that
+  is by the address of the last access. A falling wordline takes the nodes of its cells to about
+  -120 mV through the access devices, and their mismatch turns a different fall into a different
+  Q - QB. In a copy of the deck with every node voltage saved (tt, first sample, schematic), each
+  cell's Q - QB before ramp B differed from ramp A by 5.2 mV rms and up to 28 mV. The difference
+  was set within 1 ns of the wordlines' fall and followed the rows: 11.8 mV rms in rows 0 and 3,
+  whose predecoded lines fell in one ramp only, and 0.3 mV in row 9, whose lines fell in both.
+  Each of the 13 cells that changed moved the way of its own shift. The bitlines' release kick
+  (BL - BLB up to 23 mV apart between A and B) did not follow it (correlation 0.007).
 - At ff (`--corner ff`, this deck) clear_changed is 30 and 27 and repeat_changed 7 and 6.
 - At ss the counts also move with the time step. With the step held near 3 ns only up to 1 V
   of VDDA, ss gave clear_changed 29 and 26 and repeat_changed 29 and 19, and the first sample
   with the hold up to 1.4 V gave 21 and 15. The bench now holds the step up to 1.4 V.
-- Fix: none yet. A bitline hold at VSS from PWR_EN rising to PWR_OK removes the floating
-  bitlines; the clear bench shows its effect as clear_changed and repeat_changed.
+- Fix: rowdec keeps the predecoded lines forced for about 6 ns after the clear (CLRP, the AND of
+  CLRB and CLRB through four delay stages; 3.9 ns at ff and 8.5 ns at ss, -40 C, in a deck of the
+  row decoder alone with one loaded wordline), so that every wordline falls through WLE alone and
+  is down before they let go. With a first, 0.5 ns delay the same copy gave 0.18 mV rms between
+  A and B, set where the lines let go on the tail of the wordlines' fall.
 
-## clear bench: power-up values still follow the accesses and the abort with the bitline hold (open)
+## clear bench: power-up values still follow the accesses and the abort with the bitline hold (open at -40 C)
 - Seen: the clear bench at tt, both samples, on the circuit with the bitline hold
   (`signoff sim signoff/subpuf.toml clear --corner tt --samples 2`, schematic): clear_changed 13
   and 8 cells (48 and 25 before the hold). In sample 1 the power-up after an abort at half of
   VDDA differs from the reference in 110 cells and from the power-up after the clear in 107;
   sample 2 gives 7 and 1.
-- Cause: not found. The hold removed most of the bitline charge that the clear's release left.
-  What remains follows the accesses before the clear, and in sample 1 the aborted ramp; the
-  VDDA clamp's discharge during the 21 cycles of the program and the periphery's state are the
-  suspects.
-- Fix: none yet; the clear_changed row stays open.
+- Cause, first: the clear's release in the row decoder (above).
+- Cause, second: the solver, in two ways. Neither is remanence of the cells.
+  - Reversals. A cell part way to a rail came out of one long step on the opposite rail. Cell
+    (2,11) of the second sample, at Q 0.26 V and QB 0.60 V with VDDA at 0.88 V, was at Q 0.80 V
+    and QB 0 after one 4.3 ns step of ramp B, and went on to Q = 0 in ramp D, where the solver cut
+    its steps to 0.5 ns. Every cell that differed between two power-ups from equal states had
+    reversed in one step of 2.5 to 4.4 ns at 0.86 to 1.0 V of VDDA: 4 cells without the accesses
+    (a copy of the deck with CE held low and no abort, first sample), and 1 to 5 cells on the
+    circuit with the wordline fix.
+  - A collapse in ramp D of the first sample. Before ramp D the cells matched ramp B within
+    0.03 mV rms, and 4 cells differed once they had decided. 2.89 us into ramp D, just before the
+    ramp-done set, one 1.28 ns step took every cell and dummy of the array from its rails to near
+    its metastable point and VDDA from 1.798 to 1.713 V. The cells then decided again, and 103 more
+    came out differently. Nothing in the circuit drives them there.
+  The aborted ramp leaves no history of its own. PWR_EN stays low from the abort to ramp D (2.2 us
+  at tt), and the program (PWR_EN low, CLR for 16 cycles, one idle cycle) runs before D as before
+  every power-up.
+- Fix: the bench's step. A 10 ns sine on a node of its own holds the step near 1 ns while VDDA is
+  between 0.5 and 1.25 V, where the cells snap to the rails. The 3 ns band now runs from 85 % of
+  VDD until PWR_OK instead of ending at 97 %, so the ramp-done set is taken in short steps. Both
+  sines restart their phase at each PWR_EN rise, which alone does not give two power-ups the
+  same steps (their steps part within 1.2 ns of the rise, at the hold's release). The band edges are 5 mV wide instead of 20 mV,
+  since the old edge at 97 % still held the step at 3.7 ns through every microsecond after PWR_OK
+  (1,400 of the run's 7,700 steps).
+- Result (`signoff sim signoff/subpuf.toml clear --corner C --samples 2`, schematic): tt gives
+  clear_changed 0 and 0 (repeat_changed 0 and 1), ss 6 and 5, ff 11 and 6. Copies with every
+  node saved (tt, both samples, this step and the first 0.5 ns delay) showed no reversal in any
+  ramp, and the one cell that still differed there (second sample) had started its ramp 0.23 mV
+  apart, through that delay's early release.
+- Still open: ss and ff, both at -40 C. The step bench puts a balanced cell's false offset at
+  -40 C near 1 mV with a 1 ns step and under 0.1 mV with 0.5 ns, so the 1 ns band where the cells
+  snap is the first suspect there. A copy of the ss decks with both sines at half their period
+  (steps near 0.5 and 1.5 ns) was started to test it.
+
+## clear bench: the sine's phase restarted inside an open band
+- Seen: the first deck with the phase restart took 1 ps steps for 35 ns after PWR_EN fell at the
+  end of ramps B and C (2,600 extra steps, 13.7 CPU-min a run at tt).
+- Cause: the phase restarted 1 ns after PWR_EN fell, while VDDA was still high and PWR_OK already
+  low, so the band from 85 % of VDD until PWR_OK was open and the sine jumped by 160 periods.
+- Fix: the phase restarts 10 ns before each PWR_EN rise, in the idle cycle, where VDDA is near 0 V
+  and every band is closed.
