@@ -318,7 +318,9 @@ clear_changed is met at tt and missed at ss and ff (signoff/pending), both at -4
 counts fell from 21 to 29 cells before the wordline fix and the present step to 5 and 6, and at
 ff from 30 and 27 to 11 and 6. The step bench
 gives a balanced cell a false offset of about 1 mV at -40 C with a 1 ns step and under 0.1 mV
-with 0.5 ns, so the step where the cells snap is the first suspect at the cold corners.
+with 0.5 ns, so the step where the cells snap is the first suspect at the cold corners. The
+second ss sample's deck with both sines at half their period, run by hand, gave clear_changed 1
+(19.1 CPU-min).
 
 Before the wordline fix the same command gave clear_changed 48 and 25 at tt with floating
 bitlines after the clear and 13 and 8 with the bitline hold. The first sample's

@@ -452,8 +452,12 @@ Each entry: what failed, where it was seen, the cause, and the fix now in the de
   apart, through that delay's early release.
 - Still open: ss and ff, both at -40 C. The step bench puts a balanced cell's false offset at
   -40 C near 1 mV with a 1 ns step and under 0.1 mV with 0.5 ns, so the 1 ns band where the cells
-  snap is the first suspect there. A copy of the ss decks with both sines at half their period
-  (steps near 0.5 and 1.5 ns) was started to test it.
+  snap is the first suspect there. The second sample's ss deck from that run, with both sines at
+  half their period (steps near 0.5 and 1.5 ns) and run by hand, gave clear_changed 1 against 5,
+  abort_changed 0 against 9 and repeat_changed 1 against 6, at 19.1 CPU-min (22,321 points)
+  against 13.7. The cold counts are therefore mostly the solver's, and halving the step
+  everywhere costs more than the budget allows; a step set by the cells' snap at each corner
+  is not built yet.
 
 ## clear bench: the sine's phase restarted inside an open band
 - Seen: the first deck with the phase restart took 1 ps steps for 35 ns after PWR_EN fell at the
