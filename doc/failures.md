@@ -455,7 +455,9 @@ Each entry: what failed, where it was seen, the cause, and the fix now in the de
   snap is the first suspect there. The second sample's ss deck from that run, with both sines at
   half their period (steps near 0.5 and 1.5 ns) and run by hand, gave clear_changed 1 against 5,
   abort_changed 0 against 9 and repeat_changed 1 against 6, at 19.1 CPU-min (22,321 points)
-  against 13.7. The cold counts are therefore mostly the solver's, and halving the step
+  against 13.7. The first sample, the same way with every node saved, gave clear_changed 4
+  against 6 and no reversal in any ramp, so what remains there is not a reversal and is not
+  explained yet. The cold counts are therefore largely the solver's, and halving the step
   everywhere costs more than the budget allows; a step set by the cells' snap at each corner
   is not built yet.
 
