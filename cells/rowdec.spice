@@ -55,7 +55,7 @@ xd wlb WL VDD VSS rd_inv wn=1.0 wp=2.0
 * clear: CLRB = not CLRI; each predecoded line is NAND(NAND(x, y), CLRP), forced to 1 by a clear
 xcb CLRI clrb VDD VSS rd_inv
 * CLRP = CLRB and CLRB delayed: the predecoders stay forced for about 6 ns after the clear (3.9
-* to 8.5 ns at ff and ss, -40 C), so that every wordline falls through WLE alone and is down,
+* ns at ff, -40 C, to about 10 ns at ss, 85 C), so that every wordline falls through WLE alone and is down,
 * within 1 ns, before they let go. A wordline whose predecoded lines fall with WLE falls faster,
 * and the charge that its access devices leave in the cells then follows the address of the last
 * access (up to 28 mV of Q - QB at the next ramp). The idle cycle before PWR_EN rises is 20 ns.

@@ -254,3 +254,15 @@ BLH is gated by PCH_B and a delayed hold, so the hold engages after the precharg
 lets go after PCH_B has fallen). Outcome: built as the variant with that gate. The data-dependent
 kick of the write drivers' own pull-downs at release (51 mV between BL0 and BLB0 at ff, -40 C)
 stays open (doc/failures.md).
+
+Clear release in the row decoder. The change keeps the predecoded lines forced for a delay after
+CLR falls (CLRP, the AND of CLRB and CLRB through four delay stages), so that every wordline
+falls through WLE alone. One reader read cells/rowdec.spice, ctrl's clear interlock and the
+sequencer's power-up program, and ran rowdec alone at ss, 1.62 V. Findings: the release comes
+after the wordlines are down (0.95 ns) at 8.85 ns at -40 C and 9.95 ns at 85 C, within the 20 ns
+idle cycle, and no path lets all wordlines rise while CLRP is low, since WLEN needs the clock,
+which needs PWR_OK, which PWR_EN low resets (no R6 crowbar); CLRP is not glitch-free for a CLRI
+pulse shorter than the delay, which only an asynchronous reset within about 9 ns of CLR rising
+can make and which a full clear before every power-up covers (low; a resettable chain would
+remove it); every device has its junction sizes, and no node floats. Outcome: kept as built;
+the comments give the delay up to about 10 ns.

@@ -410,10 +410,14 @@ Each entry: what failed, where it was seen, the cause, and the fix now in the de
   of VDDA, ss gave clear_changed 29 and 26 and repeat_changed 29 and 19, and the first sample
   with the hold up to 1.4 V gave 21 and 15. The bench now holds the step up to 1.4 V.
 - Fix: rowdec keeps the predecoded lines forced for about 6 ns after the clear (CLRP, the AND of
-  CLRB and CLRB through four delay stages; 3.9 ns at ff and 8.5 ns at ss, -40 C, in a deck of the
-  row decoder alone with one loaded wordline), so that every wordline falls through WLE alone and
-  is down before they let go. With a first, 0.5 ns delay the same copy gave 0.18 mV rms between
-  A and B, set where the lines let go on the tail of the wordlines' fall.
+  CLRB and CLRB through four delay stages; 3.9 ns at ff and 8.5 ns at ss, -40 C, and 9.95 ns at
+  ss, 1.62 V, 85 C, in decks of the row decoder alone with loaded wordlines, which are not kept),
+  so that every wordline falls through WLE alone and is down before they let go; the release
+  stays within the 20 ns idle cycle before PWR_EN rises. With a first, 0.5 ns delay the same
+  copy gave 0.18 mV rms between A and B, set where the lines let go on the tail of the
+  wordlines' fall; the residue with the kept delay was not measured this way. A CLRI pulse
+  shorter than the delay releases with WLE (the old fall), which only an asynchronous reset
+  within about 9 ns of CLR rising can make; a full clear always precedes the next power-up.
 
 ## clear bench: power-up values still follow the accesses and the abort with the bitline hold (open at -40 C)
 - Seen: the clear bench at tt, both samples, on the circuit with the bitline hold
