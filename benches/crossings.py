@@ -57,7 +57,7 @@ RUNS = [
 # figures recorded where no row of the configuration names one
 RECORDED = {"devices": ["idsat_n_ua", "idsat_p_ua"]}
 
-# figures whose expected value the bench states but does not check itself
+# figures that no row limits, judged against the value that their bench expects
 EXPECTED = {
     "ramp": [("pwrok_edges", 1, 1)],
     "column": [("disturbed", None, 0)],

@@ -7,7 +7,8 @@
 * precharge draws its charge from VDDA. PWR_EN then falls and the clamp empties VDDA.
 * Figures:
 *   t1090_us       VDDA 10 -> 90 % of VDDH
-*   pwrok_edges    rising plus falling edges of PWR_OK while PWR_EN is high (1 expected)
+*   pwrok_edges    rising plus falling edges of PWR_OK while PWR_EN is high; the run fails
+*                  unless it is 1
 *   hold_ns        detector output DET rising to PWR_OK rising (the set filter's hold)
 *   det_at_set_v   DET, and F the set filter's node, at PWR_OK rising; the run fails when
 *   f_at_set_v     PWR_OK rises with SETF low or F above the Schmitt trigger's low threshold
@@ -202,6 +203,11 @@ let np = length(lvl)
 let d = abs(lvl[1,np-1] - lvl[0,np-2]) * win[1,np-1]
 let pwrok_edges = mean(d)*(np-1)
 echo "pwrok_edges = $&pwrok_edges"
+* A PWR_OK that falls again is a set undone by its own consequence.
+if abs(pwrok_edges - 1) > 0.5
+  echo "Error: PWR_OK changed level $&pwrok_edges times while PWR_EN was high, not once"
+  let fail = 1
+end
 
 * ---- set filter: DET and F at the set, hold from DET rising
 let tdet = -1

@@ -24,14 +24,19 @@ x4 NA A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.4
 x5 PA Y VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 x6 NA Y VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * Y = 1 is a second solution while A is inside the hysteresis, and a long solver step can land
-* on it. A keeper holds Y low until A is below a plain threshold under the Schmitt's own
-* (0.48 to 0.59 V against 0.62 to 0.76 V over the corners), so every A has one Y.
+* on it. A keeper holds Y low until A is below a plain threshold (0.44 to 0.59 V over the
+* corners and crossings), so every A above the keeper's own return threshold has one Y.
 * threshold: 3/0.15 NMOS against 0.42/4 PMOS, which puts it near the NMOS threshold
 x7 AI A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 x8 AI A VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 x9 AI AH VDD VSS header_inv
 * keeper: 1/0.15 outdrives the x1-x2 pull-up at A = 0.6 V
 x10 Y AH VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* release hold: once AH falls, 0.42/1 pulls AI to VDD within a few ns, before the set reaches
+* xfh. The fast fall of A that xfh makes couples AI down by about 0.12 V through the gates of
+* x7 and x8; without this device AI sat at the threshold of x9 then, and the set undid itself.
+* The keeper returns on a rising A at 0.60 to 0.76 V, and the clear takes A to VDD.
+x11 AI AH VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends header_schmitt
 
 .subckt header VDDH VDDA PWR_EN RSEL PWR_OK VDD VSS

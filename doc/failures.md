@@ -467,7 +467,7 @@ Each entry: what failed, where it was seen, the cause, and the fix now in the de
   that it carries from one transient to the next as control variables (`set`) for the same
   reason.
 
-## header: PWR_OK sets, clears and sets again at sf, 1.62 V, -40 C, slow setting (open)
+## header: PWR_OK sets, clears and sets again at sf, 1.62 V, -40 C, slow setting
 - Seen: the ramp bench at the crossing sf, 1.62 V, -40 C, typical passives, rsel=1 (`make
   crossings`, schematic) gives pwrok_edges = 3. PWR_OK rises at 9.786 us, falls to 0 V 1.4 ns
   later and rises again 0.8 ns after that, so RAMP is high again for about 0.7 ns. The same
@@ -480,8 +480,17 @@ Each entry: what failed, where it was seen, the cause, and the fix now in the de
   to 0.61 V while x7 (a slow PMOS at sf and -40 C) recovers it only slowly. AH then rises to
   0.92 V, x10 pulls SETF to 0.3 V, and the reset keeper xkq clears Q. Once AI recovers, SETF
   and Q rise again.
-- Fix: none yet (the header's keeper must release SETF with margin, or keep it released once
-  Q is set). The case is a crossing run in doc/crossings.md.
+- Fix: a 0.42/1 PMOS (x11) from AI to VDD, gated by AH, makes the keeper's release
+  regenerative. Once AH starts to fall, AI is pulled to VDD before the set reaches xfh, so the
+  fall of F moves AI far above the threshold of x9 instead of across it. The falling threshold
+  that sets SETF is unchanged (0.44 to 0.59 V over the corners and crossings, Schmitt trigger
+  alone on a 4 us falling input). On a rising F the keeper now takes SETF again only at 0.60
+  to 0.76 V, which the clear passes as it precharges F to VDD. At the failing crossing with a
+  1 ns maximum step, AI is at 1.42 V as Q rises and stays above 1.53 V while F falls, and SETF
+  stays above 1.57 V. With 0.42/2 AI fell back to 0.65 V and AH rose to 0.59 V, too close.
+  The release no longer lags F by tens of ns, so PWR_OK sets about 15 ns earlier (tt, fast
+  setting: 3.409 against 3.425 us, hold 255 ns). The ramp bench now fails when PWR_OK does not change
+  level exactly once while PWR_EN is high. Results are in doc/crossings.md and the datasheet.
 
 ## crossing runs: a figure named errors read as an error line
 - Seen: the first crossing run of the column bench failed with `errors = 0` given as its problem.
