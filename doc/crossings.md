@@ -44,16 +44,18 @@ bench's disturbed cells (0). The saturation currents of the devices bench are re
 
 ## Results
 
-From `make crossings` (`python3 benches/crossings.py`, 42 runs, schematic, no mismatch) on
-the circuit of this commit. The header ramp and PWR_OK filter rows give the fast setting
-(rsel=0) before the slow one (rsel=1). The runs took under 1 to 111 CPU seconds each, 19 CPU minutes
-in all, and the ramp runs peak at 1.6 GB.
+From `make crossings` (`python3 benches/crossings.py`, 42 runs, schematic, no mismatch). The
+header ramp and PWR_OK filter rows come from `python3 benches/crossings.py --bench ramp --bench
+glitch` (24 runs) on the header with the keeper's release hold, and the other rows from the
+full pass before it, whose benches hold no header. The header ramp and PWR_OK filter rows give
+the fast setting (rsel=0) before the slow one (rsel=1). The runs took under 1 to 111 CPU
+seconds each, and the ramp runs peak at 1.6 GB.
 
 | block | crossing | figure | limit | result |
 |---|---|---|---|---|
 | header ramp | slow_cold | t1090 2.26 / 6.51 us; PWR_OK edges 1 / 1 | 1 to 10 us (ramp_time); 1 edge (bench) | met |
 | header ramp | fast_hot_low_supply | t1090 1.55 / 4.24 us; PWR_OK edges 1 / 1 | 1 to 10 us (ramp_time); 1 edge (bench) | met |
-| header ramp | sf_low_supply_cold | t1090 2.18 / 5.70 us; PWR_OK edges 1 / 3 | 1 to 10 us (ramp_time); 1 edge (bench) | MISSED |
+| header ramp | sf_low_supply_cold | t1090 2.18 / 5.70 us; PWR_OK edges 1 / 1 | 1 to 10 us (ramp_time); 1 edge (bench) | met |
 | header ramp | fs_high_supply_hot | t1090 1.76 / 4.86 us; PWR_OK edges 1 / 1 | 1 to 10 us (ramp_time); 1 edge (bench) | met |
 | header ramp | ss_passives_low | t1090 1.37 / 3.96 us; PWR_OK edges 1 / 1 | 1 to 10 us (ramp_time); 1 edge (bench) | met |
 | header ramp | ff_passives_high | t1090 2.31 / 6.55 us; PWR_OK edges 1 / 1 | 1 to 10 us (ramp_time); 1 edge (bench) | met |
@@ -82,9 +84,9 @@ in all, and the ramp runs peak at 1.6 GB.
 | devices | ss_passives_low | Idsat N 124.0, P 38.3 uA | none (recorded) | recorded |
 | devices | ff_passives_high | Idsat N 303.3, P 113.6 uA | none (recorded) | recorded |
 
-41 of the 42 runs meet every limit. The slow setting at sf, 1.62 V, -40 C sets PWR_OK, clears
-it and sets it again (3 edges against 1) and stays set, so the ramp itself is met there
-(Findings).
+Every run meets every limit. Before the release hold, the slow setting at sf, 1.62 V, -40 C
+set PWR_OK, cleared it and set it again (3 edges against 1), which the ramp bench now fails
+itself.
 
 ## Other figures at the crossings
 
@@ -93,18 +95,18 @@ fails by itself above 1 uA of idle current):
 
 | crossing | setting | hold (ns) | lowest VDDA (mV) | read droop (mV) | idle current (nA) | slope ratio | CPU s |
 |---|---|---|---|---|---|---|---|
-| slow_cold | fast | 374 | -167 | 14.0 | 4.2 | 0.94 | 82 |
-| slow_cold | slow | 387 | -175 | 13.7 | 3.8 | 0.96 | 75 |
-| fast_hot_low_supply | fast | 224 | 1 | 21.4 | 229.0 | 0.85 | 82 |
-| fast_hot_low_supply | slow | 221 | 1 | 21.2 | 252.2 | 0.85 | 84 |
-| sf_low_supply_cold | fast | 294 | -151 | 19.6 | 4.2 | 0.79 | 77 |
-| sf_low_supply_cold | slow | 299 | -163 | 19.6 | 3.6 | 0.82 | 98 |
-| fs_high_supply_hot | fast | 264 | 0 | 22.8 | 298.3 | 0.89 | 66 |
-| fs_high_supply_hot | slow | 285 | 0 | 22.3 | 324.6 | 0.89 | 78 |
-| ss_passives_low | fast | 239 | -163 | 15.1 | 3.7 | 0.93 | 67 |
-| ss_passives_low | slow | 238 | -175 | 14.8 | 3.3 | 0.95 | 81 |
-| ff_passives_high | fast | 328 | -98 | 31.3 | 6.2 | 0.96 | 97 |
-| ff_passives_high | slow | 335 | -87 | 31.3 | 6.0 | 0.88 | 111 |
+| slow_cold | fast | 394 | -167 | 14.0 | 4.2 | 0.94 | 59 |
+| slow_cold | slow | 396 | -175 | 13.7 | 3.8 | 0.96 | 91 |
+| fast_hot_low_supply | fast | 214 | 1 | 21.4 | 229.2 | 0.85 | 69 |
+| fast_hot_low_supply | slow | 221 | 1 | 21.2 | 252.2 | 0.85 | 86 |
+| sf_low_supply_cold | fast | 292 | -151 | 19.6 | 4.2 | 0.79 | 93 |
+| sf_low_supply_cold | slow | 283 | -163 | 19.6 | 3.6 | 0.82 | 85 |
+| fs_high_supply_hot | fast | 264 | 0 | 22.8 | 298.4 | 0.89 | 93 |
+| fs_high_supply_hot | slow | 285 | 0 | 22.3 | 324.6 | 0.89 | 109 |
+| ss_passives_low | fast | 230 | -163 | 15.1 | 3.7 | 0.93 | 97 |
+| ss_passives_low | slow | 240 | -175 | 14.8 | 3.3 | 0.95 | 95 |
+| ff_passives_high | fast | 328 | -98 | 31.3 | 6.2 | 0.96 | 81 |
+| ff_passives_high | slow | 339 | -87 | 31.3 | 6.0 | 0.88 | 85 |
 
 and these of the column:
 
@@ -119,11 +121,13 @@ and these of the column:
 
 ## Findings
 
-- PWR_OK sets twice at sf, 1.62 V, -40 C, slow setting. PWR_OK rises at 9.786 us, is back at
-  0 V 1.4 ns later and rises again after 0.8 ns, and the ramp's bias and Miller switch come on
-  again for about 0.7 ns. The deck run again with a 1 ns maximum step gives the same 3 edges.
-  The Schmitt trigger's keeper lets SETF fall again as the set pulls F low (doc/failures.md).
-  The header is not mended yet, so the case stands open.
+- PWR_OK set twice at sf, 1.62 V, -40 C, slow setting, before the keeper's release hold. It
+  rose at 9.786 us, was back at 0 V 1.4 ns later and rose again after 0.8 ns, with a 1 ns
+  maximum step too. The set's own fall of F coupled the keeper's node AI back through the
+  threshold of the next inverter (doc/failures.md). With the hold it sets once, at 9.771 us,
+  and a copy of that run with a 1 ns maximum step keeps SETF above 1.57 V through the set.
+- The hold from DET to PWR_OK moved with the release hold by -16 to +20 ns (slow_cold fast
+  374 to 394 ns, sf_low_supply_cold slow 299 to 283 ns). t1090 did not move.
 - The ramp is fastest with ss devices and low passives (1.37 us at the fast setting against the
   1 us limit), because R_b and the MIM capacitors set I_r / C_M and both are low there. It is
   slowest with ff devices and high passives (6.55 us at the slow setting), slower than the ss

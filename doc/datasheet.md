@@ -108,13 +108,15 @@ A PMOS pair compares VDDA with VDDH - I_d R_off, and its output DET rises near 9
 does not set the PWR_OK latch directly. It starts a set filter: a node F on a MIM capacitor C_F
 of 0.25 pF, precharged to VDD, is discharged by I_F = 0.5 I_ref while DET is high, and a Schmitt
 trigger sets the latch once F falls below its set threshold V_S. A keeper inside the Schmitt
-trigger holds its output low until F is below a plain inverter threshold placed under the
-Schmitt's own low threshold, so V_S is that inverter threshold (0.48 to 0.59 V over the
-corners) and SETF has exactly one value for every F. The hold is
+trigger holds its output low until F is below a plain inverter threshold, so V_S is that
+inverter threshold (0.44 to 0.59 V over the corners and crossings). Once the keeper lets go,
+it pulls its own node to VDD, so the fast fall of F after the set cannot bring it back. It
+takes SETF again only when F rises above 0.60 to 0.76 V, as in the clear, and SETF has exactly
+one value for every F above that. The hold is
 
     t_hold = C_F (VDD - V_S) / I_F
 
-about 270 ns at tt and 186 to 387 ns over the corners. A DET pulse shorter than t_hold sets
+about 255 ns at tt and 199 to 396 ns over the corners. A DET pulse shorter than t_hold sets
 nothing, because F is precharged again as soon as DET falls, so a step or ringing on VDDA near
 the top of the ramp is ignored. Because F moves only by a bounded current, a simulator step of
 up to 20 ns cannot carry it past the threshold, and a keeper holds the latch reset while the
@@ -146,24 +148,30 @@ seconds are read from each run's usage line. In the ramp and loop benches each c
 
 | corner | setting | t1090 (us) | phase margin (deg) | loop gain at 1 kHz (dB) | slope ratio | lowest VDDA (mV) | idle current (nA) | CPU s ramp / loop / glitch |
 |---|---|---|---|---|---|---|---|---|
-| tt (1.8 V, 27 C) | fast (rsel=0) | 1.80 | 94.8 | 9.3 | 0.93 | -82 | 6.8 | 101 / 59 / 0.7 |
-| tt (1.8 V, 27 C) | slow (rsel=1) | 5.05 | 96.4 | 10.3 | 0.89 | -67 | 6.7 | 104 / 69 / 1.1 |
-| ss (1.62 V, -40 C) | fast (rsel=0) | 2.26 | 52.3 | 12.4 | 0.94 | -167 | 4.2 | 69 / 87 / 0.9 |
-| ss (1.62 V, -40 C) | slow (rsel=1) | 6.51 | 67.0 | 13.4 | 0.96 | -175 | 3.8 | 77 / 92 / 1.1 |
-| ff (1.98 V, -40 C) | fast (rsel=0) | 1.39 | 98.3 | -0.1 | 0.82 | -101 | 6.1 | 109 / 170 / 0.8 |
-| ff (1.98 V, -40 C) | slow (rsel=1) | 3.97 | 99.5 | 2.4 | 1.01 | -91 | 5.9 | 145 / 172 / 1.2 |
-| sf (1.98 V, 85 C) | fast (rsel=0) | 1.68 | 95.1 | 11.5 | 0.89 | -40 | 37.9 | 89 / 53 / 0.7 |
-| sf (1.98 V, 85 C) | slow (rsel=1) | 4.63 | 96.3 | 12.1 | 0.89 | -26 | 39.3 | 102 / 62 / 1.1 |
-| fs (1.62 V, -40 C) | fast (rsel=0) | 1.98 | 91.4 | 8.2 | 0.93 | -135 | 3.9 | 86 / 65 / 1.0 |
-| fs (1.62 V, -40 C) | slow (rsel=1) | 5.84 | refused (96.2) | 8.9 | 0.79 | -124 | 3.4 | 87 / 75 / 1.2 |
+| tt (1.8 V, 27 C) | fast (rsel=0) | 1.80 | 94.8 | 9.3 | 0.93 | -82 | 6.8 | 66 / 59 / 0.7 |
+| tt (1.8 V, 27 C) | slow (rsel=1) | 5.05 | 96.4 | 10.3 | 0.89 | -67 | 6.7 | 82 / 69 / 1.1 |
+| ss (1.62 V, -40 C) | fast (rsel=0) | 2.26 | 52.3 | 12.4 | 0.94 | -167 | 4.2 | 85 / 87 / 0.9 |
+| ss (1.62 V, -40 C) | slow (rsel=1) | 6.51 | 67.0 | 13.4 | 0.96 | -175 | 3.8 | 78 / 92 / 1.1 |
+| ff (1.98 V, -40 C) | fast (rsel=0) | 1.39 | 98.3 | -0.1 | 0.73 | -101 | 6.1 | 109 / 170 / 0.8 |
+| ff (1.98 V, -40 C) | slow (rsel=1) | 3.97 | 99.5 | 2.4 | 1.01 | -91 | 5.9 | 109 / 172 / 1.2 |
+| sf (1.98 V, 85 C) | fast (rsel=0) | 1.68 | 95.1 | 11.5 | 0.89 | -40 | 37.9 | 81 / 53 / 0.7 |
+| sf (1.98 V, 85 C) | slow (rsel=1) | 4.63 | 96.3 | 12.1 | 0.89 | -26 | 39.3 | 84 / 62 / 1.1 |
+| fs (1.62 V, -40 C) | fast (rsel=0) | 1.98 | 91.4 | 8.2 | 0.93 | -135 | 3.8 | 74 / 65 / 1.0 |
+| fs (1.62 V, -40 C) | slow (rsel=1) | 5.84 | refused (96.2) | 8.9 | 0.58 | -124 | 3.4 | 98 / 75 / 1.2 |
 
-Every ramp run sets PWR_OK exactly once, and no glitch run (a 0.3 V, 20 ns step on VDDA at 85 %
-of the ramp) sets it at all. Outside these corners, at sf, 1.62 V, -40 C and the slow setting,
-PWR_OK sets, clears and sets again within 2.2 ns (doc/crossings.md). ramp_time is met at all ten runs, 1.39 to 6.51 us. header_stability
+Every ramp run sets PWR_OK exactly once (the bench fails otherwise), and no glitch run (a 0.3 V,
+20 ns step on VDDA at 85 % of the ramp) sets it at all. The six crossings of doc/crossings.md
+give one edge as well. The ramp figures are from runs on the header with the keeper's release
+hold. The loop columns and the glitch CPU seconds are from the runs before it (the hold is off
+while the ramp runs), and the glitch runs at tt and ss were repeated with it (0 false sets). ramp_time is met at all ten runs, 1.39 to 6.51 us. header_stability
 is met at nine runs, 52.3 deg at ss fast being the lowest. At fs slow the loop bench refuses the
 run: the array's cells are still resolving at mid-ramp, and the .op switch current is
 1.37 times (C_L + C_M) dV/dt. The figure printed there, 96.2 deg, is not a result. The slope
-ratio stays within 0.79 to 1.01, so the loop sets the ramp at every corner. The loop gain at
+ratio stays within 0.89 to 1.01 except at ff fast (0.73) and fs slow (0.58). At fs slow the 100 ns
+window of the slope ends on a dip of VDDA of 10 to 15 mV as the cells decide, and the figure
+follows the few ns by which the solver places that dip. The waveform agrees within 0.1 mV
+with the run before the keeper's release hold (0.79) up to 6.21 us, and the dip comes 30 ns
+earlier. t1090 is the same in both. ff fast has not been examined. The loop gain at
 1 kHz is only -0.1 to 13.4 dB, lowest at ff, where the switch's own gm / gds is about 6 in the
 .op. The dip below VSS as the ramp starts reaches -175 mV at ss and is open
 (doc/failures.md). In the pulsed 50 MHz reads after PWR_OK, VDDA droops 33.2 mV below VDDH at
@@ -172,7 +180,9 @@ that the architecture assumes in the bench's read load.
 
 The 20 ns maximum step of these benches does not set PWR_OK: the ramp bench at tt, fast
 setting, run once with a 1 ns maximum step (`--at tmax=1e-9`, a check outside the
-configuration) gives the same t1090 and PWR_OK 0.1 % later (3.428 against 3.425 us).
+configuration, on the header before the keeper's release hold) gives the same t1090 and PWR_OK
+0.1 % later (3.428 against 3.425 us). With the hold, the crossing sf, 1.62 V, -40 C at the slow
+setting (the crossings' own header, `tmax=1e-9`) sets PWR_OK once, at 9.793 against 9.771 us.
 
 ## Column: one bitline pair at 50 MHz timing
 
