@@ -490,7 +490,9 @@ Each entry: what failed, where it was seen, the cause, and the fix now in the de
   stays above 1.57 V. With 0.42/2 AI fell back to 0.65 V and AH rose to 0.59 V, too close.
   The release no longer lags F by tens of ns, so PWR_OK sets about 15 ns earlier (tt, fast
   setting: 3.409 against 3.425 us, hold 255 ns). The ramp bench now fails when PWR_OK does not change
-  level exactly once while PWR_EN is high. Results are in doc/crossings.md and the datasheet.
+  level exactly once while PWR_EN is high, and the header before the hold fails it at that
+  crossing with 3 edges. Results are in doc/crossings.md and the datasheet. The loop bench at
+  fs slow still refuses its run with the hold (.op switch current 1.37 times the ramp's).
 
 ## crossing runs: a figure named errors read as an error line
 - Seen: the first crossing run of the column bench failed with `errors = 0` given as its problem.
