@@ -564,3 +564,37 @@ Each entry: what failed, where it was seen, the cause, and the fix now in the de
   low, so the band from 85 % of VDD until PWR_OK was open and the sine jumped by 160 periods.
 - Fix: the phase restarts 10 ns before each PWR_EN rise, in the idle cycle, where VDDA is near 0 V
   and every band is closed.
+
+## macro bench: three attempts at the 8 CPU-min budget (open)
+The macro bench costs 15.5 to 22.4 CPU-min a run (the clean-clone CI run of 1a59538): about 900
+solver points in the 26 clocked cycles before the ramp, 1 ns (fast) or 2 ns (slow) steps from
+there until the clock resumes, and about 92 points in each of the 74 clocked cycles after it, at
+55 to 70 ms a point. Three changes were tried, each on copies of the deck (schematic).
+- A clock with smooth edges. The pulse clock (0.2 ns linear edges, whose corners are solver
+  breakpoints) was replaced by a B source, VDD/2 (1 + tanh(8 sin(2 pi t / tck))), with edges of
+  about 0.6 ns, running through the ramp so that the read-out starts 5 cycles after PWR_OK. The
+  clocked cycles took 38 to 57 points instead of 92, but at tt, fast setting, both samples, the
+  sequencer counted 173 and 308 errors: the read-out was right, and then whole rows changed
+  before the complement re-read them. Saved nodes showed row 0's sixteen cells all flipping
+  within one accepted 0.85 ns step across a falling clock edge while row 10 was read. Edges of
+  0.3 ns (tanh of 16 sin), a 1 ns step cap, no bypass, and a 1 kohm, 1 pF node following the
+  clock to force short steps at its edges all still gave errors. A pulse clock with 0.6 ns
+  linear edges, running the same deck, gives 0 errors and 16 complemented rows (610 CPU-s), so
+  the failure is the solver's across a smooth edge, not the circuit's edge rate. Not kept.
+- A step held short only where cells decide, and bypass. The pulse clock stopped through the
+  ramp as before; a sine on a node of its own held the step near 2 ns at 27 C (0.7 ns fast and
+  1.4 ns slow at -40 C) from the PWR_EN rise to 200 ns past PWR_OK, a 20 ns cap elsewhere, and
+  `.options bypass=1`. At tt, fast setting, both samples: 0 errors, 16 rows, ones 44.5 and
+  52.7 %, 11.0 CPU-min a run (9,700 points against 13,945). At ss, fast setting: 8 wrong bits and
+  15 complemented rows in sample 2 (7 cells changed between the read-out and the complement's
+  re-read), 14.5 CPU-min. The step bench showed bypass moving a balanced cell by 1.9 mV at
+  -40 C with a 0.5 ns cap (0.015 mV without). Not kept.
+- The same hold without bypass. At ss, fast setting, sample 2: 0 errors, 16 rows, but 17.6
+  CPU-min against 16.9 with the 1 ns cap, because the cold hold (0.7 ns, which the step bench
+  puts at 0.07 mV of false offset against 1.0 mV for the 1 ns cap) runs over the whole 4.2 us
+  from the PWR_EN rise to past PWR_OK, and its tail after PWR_OK keeps the steps short into the
+  wait. Not kept: it saves only at 27 and 85 C, and it was not run at every corner.
+- What remains: the clocked cycles cost about 92 points, set by the clock's and the sequencer's
+  breakpoints, and the cells' decision window sets the rest. A hold that follows VDDA through
+  the decision band only (as the clear bench and the imbalance search do) and clock edges that
+  the solver resolves without breakpoints are the next steps; the row stays open (macro-budget).
