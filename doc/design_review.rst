@@ -166,8 +166,10 @@ section.
    * - L11 macro-budget
      - 190 to 280 steps a clocked cycle, 25 a stopped cycle
      - high
-     - clock stopped at its source (two pulse sources with a pulse count), about 90 steps a
-       clocked cycle; the ramp now needs a 1 ns cap at the fast setting: open (macro-budget)
+     - clock stopped at its source (two pulse sources with a pulse count), about 92 steps a
+       clocked cycle; the ramp needs a 1 ns cap at the fast setting; smooth clock edges and a
+       step hold on the decision window were tried and not kept (doc/failures.md): open
+       (macro-budget)
      - CI prints each run's CPU time
    * - L12 memory-sizing
      - runs killed at 3.6 GB when eight run at once
