@@ -116,8 +116,12 @@ section.
    * - L2 pwrok-fragile
      - PWR_OK set at 56 % of VDDH with a 5 ns step
      - high
-     - current-integrating set filter with a hold of 100 ns or more, keeper on the latch
-     - ramp bench: 1 ns against 20 ns at tt (shown); glitch case at every corner (met)
+     - current-integrating set filter with a hold of 100 ns or more, keeper on the latch; the
+       Schmitt keeper's node is pulled up once the set begins, so the set cannot undo itself
+       (it did at sf, 1.62 V, -40 C, slow setting: 3 PWR_OK edges)
+     - ramp bench fails unless PWR_OK sets once (every corner, both settings, and the six
+       crossings of make crossings: met); 1 ns against 20 ns at tt (shown); glitch case at
+       every corner (met)
    * - L3 vdda-below-vss
      - VDDA dips to -80 mV as the ramp starts
      - medium
@@ -218,7 +222,9 @@ section.
        run fails on a node beyond a diode outside the rails or more than one PWR_OK edge;
        one thread. The history: the clear's release wrote each column's bitline charge into
        its cells; the write drivers now hold the bitlines while PWR_EN is low (bitline hold,
-       reviewed below), and the macro's step is capped at 1 and 2 ns
+       reviewed below), and the macro's step is capped at 1 and 2 ns; the wordlines' fall at
+       the clear's end no longer follows the last address (row decoder, reviewed below): the
+       clear bench gives 0 cells changed at tt, and 5 to 11 at -40 C (open, the solver's step)
      - function_tt; the clear bench
 
 Reviews of architecture changes
