@@ -112,7 +112,7 @@ xbh2 holdn hold VDD VSS cg_inv
 * ff, -40 C), by the data in each write driver's latch.
 xbh3 hold holdd VDD VSS cg_dly
 xbh4 PCH_B holdd blhn VDD VSS cg_nand2
-* BLH drives 64 gates, four in each write driver, about 75 fF with wire
+* BLH drives 32 gates, the two hold devices of each write driver, about 35 fF with wire
 xbh5 blhn BLH VDD VSS cg_inv wn=0.84 wp=1.68
 
 * ---- clock gate: EN = PWR_OK and CE, latched while CLK is low (R10) ----

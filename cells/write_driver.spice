@@ -23,20 +23,16 @@ xi2n  dq   dqb  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 xm2n  m    ck   dq   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm2p  m    ckb  dq   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* AOI21 for BLB: ablb = not ((WEN and dq) or HOLD); series NMOS 0.84 for equal drive
+* NAND2 for BLB: ablb = not (WEN and dq); series NMOS 0.84 for equal drive
 xa1n1 ablb WEN  na1  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xa1n2 na1  dq   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xa1n3 ablb HOLD VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa1p1 pa1  HOLD VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xa1p2 ablb WEN  pa1  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xa1p3 ablb dq   pa1  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* AOI21 for BL: abl = not ((WEN and dqb) or HOLD)
+xa1p1 ablb WEN  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xa1p2 ablb dq   VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* NAND2 for BL: abl = not (WEN and dqb)
 xa2n1 abl  WEN  na2  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xa2n2 na2  dqb  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xa2n3 abl  HOLD VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa2p1 pa2  HOLD VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xa2p2 abl  WEN  pa2  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xa2p3 abl  dqb  pa2  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xa2p1 abl  WEN  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xa2p2 abl  dqb  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * gate drivers: 1.26/0.64 inverters charge the 1.5 um pull-down gates (about 3 fF) in well
 * under 0.1 ns at ss, -40 C
@@ -48,4 +44,9 @@ xg2n  gbl  abl  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.18
 * bitline pull-downs: 1.5/0.15 (see the sizing note above)
 xpdb  BLB  gblb VSS  VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xpd   BL   gbl  VSS  VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* bitline hold: own devices on HOLD alone, so that the release moves BL and BLB alike whatever
+* the latch holds (through the pull-downs, the release kicked them by data-dependent amounts).
+* 0.42/0.15 sinks about 0.1 mA: the wordlines' kick at the clear's end is gone within 1 ns.
+xhb   BLB  HOLD VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xh    BL   HOLD VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends write_driver

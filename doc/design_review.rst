@@ -223,9 +223,11 @@ section.
        one thread. The history: the clear's release wrote each column's bitline charge into
        its cells; the write drivers now hold the bitlines while PWR_EN is low (bitline hold,
        reviewed below), and the macro's step is capped at 1 and 2 ns; the wordlines' fall at
-       the clear's end no longer follows the last address (row decoder, reviewed below): the
-       clear bench gives 0 cells changed at tt, and 5 to 11 at -40 C (open, the solver's step)
-     - function_tt; the clear bench
+       the clear's end no longer follows the last address (row decoder, reviewed below), and
+       the hold lets go through devices of its own, so the release no longer follows each
+       latch's data: the clear bench gives 0 cells changed at tt, and 4 to 11 at -40 C (open,
+       the solver's step)
+     - function_tt; the clear bench; release_split
 
 Reviews of architecture changes
 -------------------------------
@@ -261,7 +263,8 @@ and +5.8 mV before), found no contention at PWR_EN rising or at an abort mid-ram
 BLH is gated by PCH_B and a delayed hold, so the hold engages after the precharge is off and
 lets go after PCH_B has fallen). Outcome: built as the variant with that gate. The data-dependent
 kick of the write drivers' own pull-downs at release (51 mV between BL0 and BLB0 at ff, -40 C)
-stays open (doc/failures.md).
+was later removed by giving the hold its own devices on each bitline (doc/failures.md, row
+release_split).
 
 Clear release in the row decoder. The change keeps the predecoded lines forced for a delay after
 CLR falls (CLRP, the AND of CLRB and CLRB through four delay stages), so that every wordline

@@ -44,7 +44,7 @@ nothing is drawn or extracted yet. Each figure names the run that made it.
 | rowdec | 2+2 predecoders, 16 NAND3-inverter drivers (2.0/1.0), replica wordline | |
 | ctrl | clock gate, 5 flops, delay chains, clear interlock, bitline hold | WL pulse about 4 ns at tt, 5.6 ns at ss |
 | sense_amp | 25 | StrongARM, input pair 4.0/0.50; offset sigma 12.1 mV (30 samples, tt, offset staircase) |
-| write_driver | 30 | data latch, AOI21 gates (the hold forces both), 1.5/0.15 pull-downs |
+| write_driver | 28 | data latch, NAND2 gates, 1.5/0.15 pull-downs, 0.42/0.15 bitline hold devices on HOLD alone |
 
 ## Figures
 

@@ -598,3 +598,22 @@ there until the clock resumes, and about 92 points in each of the 74 clocked cyc
   breakpoints, and the cells' decision window sets the rest. A hold that follows VDDA through
   the decision band only (as the clear bench and the imbalance search do) and clock edges that
   the solver resolves without breakpoints are the next steps; the row stays open (macro-budget).
+
+## write driver: the hold's release kicked the bitlines by the data in its latch
+- Seen: in a deck of the whole macro (ff, -40 C, no mismatch, alternating data) the bitlines
+  of each column fell below VSS by amounts that followed the data in its write driver's latch
+  as the bitline hold let go (BL0 -76 mV against BLB0 -25 mV). The release bench, two columns
+  holding opposite data with VDDA at VSS and the clock running, gives release_split_mv 16.5 at
+  ff on the driver with the hold in its AOI21 gates
+  (`signoff sim signoff/subpuf.toml release --corner ff`, schematic).
+- Cause: the hold acted through the 1.5/0.15 pull-downs. As HOLD fell, each AOI21 output rose
+  through one or two PMOS in parallel, chosen by the latch's data, so the pull-down gates of BL
+  and BLB fell at different rates and their gate-drain charge was removed from the bitlines by
+  different amounts before the devices turned off. A column's last written data could still
+  reach its cells as VDDA started.
+- Fix: the hold has its own 0.42/0.15 NMOS on each bitline, gated by HOLD alone, and the AOI21
+  gates become NAND2 gates of WEN and the data. The pull-down gates stay low through the
+  release, and both hold devices see the same edge. The release bench gives 0.004 to 0.010 mV
+  over the five corners (the solver's resolution), and the column bench still reads and writes
+  without error at every corner (`signoff sim signoff/subpuf.toml column --corner C`,
+  schematic). The row release_split (at most 1 mV, five corners) keeps it so.
