@@ -246,8 +246,8 @@ above G, because the transmission gate does not conduct between about 0.8 and 1.
 at ss slow (15 times the ramp rate) and the switch draws 449 uA at ff, and t1090 moves by -14 to
 -18 %. Short PWR_EN low pulses of 60 ns restart a ramp from an unsettled state (459 uA peak at
 ss, 828 uA at ff). Outcome: the filter is built with both fixes; the plate preset is not built,
-and L3 and L14 stay open. The abort bench is to include a 60 ns PWR_EN low pulse at ss and ff
-with the peak VDDH current printed.
+and L3 and L14 stay open. The 60 ns PWR_EN low pulse is the restart bench's case (row
+restart_peak, every corner and setting, one PWR_OK edge required).
 
 Bitline hold. The proposal held every bitline at VSS through the write drivers from PWR_EN rising
 until PWR_OK, with the precharge off, to stop columns' floating bitlines from biasing their

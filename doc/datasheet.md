@@ -189,6 +189,15 @@ configuration, on the header before the keeper's release hold) gives the same t1
 0.1 % later (3.428 against 3.425 us). With the hold, the crossing sf, 1.62 V, -40 C at the slow
 setting (the crossings' own header, `tmax=1e-9`) sets PWR_OK once, at 9.793 against 9.771 us.
 
+A short PWR_EN low pulse mid-ramp turns the header off and restarts it from an unsettled state.
+The restart bench (`signoff sim signoff/subpuf.toml restart --corner C --at rsel=0,1`, schematic,
+the glitch bench's lumped load) drops PWR_EN for 60 ns where VDDA first passes 50 % of VDDH.
+PWR_OK then rises exactly once, after the restart, at every corner and setting. The highest VDDH
+current from the pulse to PWR_OK is 93 uA (ss slow) to 192 uA (ff fast). It flows in the off
+phase, while the plate hold keeps the Miller plate at VDDH as the clamp pulls VDDA down through
+C_M, against 6 to 25 uA in the ramp before the pulse. The lowest VDDA after the restart is
+-33 mV at ff fast and -28 mV at ff slow, and 16 to 25 mV above VSS elsewhere.
+
 ## Column: one bitline pair at 50 MHz timing
 
 From `signoff sim signoff/subpuf.toml column --corner C` (schematic; 16 cells, 2 dummies,
