@@ -25,13 +25,10 @@ def array_cells():
 
 def offsets():
     """Control lines that raise one pull-up threshold of every cell and dummy by 60 mV."""
-    text = ["* stand in for mismatch: 60 mV more threshold on one pull-up of every cell and dummy",
-            "* Without it a symmetric cell can stay at its metastable point and draw crowbar current."]
-    for side in ("xpl", "xpr"):
-        names = " ".join(name for name, pull_up in array_cells() if pull_up == side)
-        device = f"@m.xdut.xarr.{{$cell}}.{side}.msky130_fd_pr__pfet_01v8[delvto]"
-        text += [f"foreach cell {names}", f"  let dv = {device} - 0.06", f"  alter {device} = $&dv", "end"]
-    return text
+    return ["* stand in for mismatch: 60 mV more threshold on one pull-up of every cell and dummy",
+            "* Without it a symmetric cell can stay at its metastable point and draw crowbar current.",
+            "set arr = xdut.xarr",
+            ".include cell_offsets.inc"]
 
 
 def ns(seconds):
