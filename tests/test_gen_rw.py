@@ -75,7 +75,7 @@ def test_committed_decks_agree_with_the_generator():
         assert text.startswith(f"* {name}: ")
         assert "set num_threads=1" in text and "echo usage:" in text
         assert len(text.splitlines()) < 120
-        assert text.count("alter @m.xdut.xarr.") == 2
+        assert "set arr = xdut.xarr\n.include cell_offsets.inc\n" in text
 
 
 def test_address_bits_are_binary_counters():
