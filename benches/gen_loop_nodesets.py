@@ -4,7 +4,7 @@
 The loop bench offsets one pull-up of every cell and dummy by 60 mV: the left one in group a
 (cell (r, c) with r + c even, the top dummy row and the left dummy column), the right one in
 group b. Each nodeset puts a storage node at its group's mean level (va_q, va_qb, vb_q,
-vb_qb), which the bench reads from its ramp transient at mid-ramp.
+vb_qb), which the bench reads from its ramp transient at the instant that it picks.
 Run: python3 benches/gen_loop_nodesets.py
 """
 import pathlib

@@ -2,13 +2,15 @@
 *
 * The ramp loop is an integrator: at DC C_M is open, so a plain .op puts G at VSS and the
 * switch in triode, and no unity crossing exists. This bench therefore
-*   1. runs the ramp transient at the corner and takes, at VDDA = 50 % of VDDH, the gate
-*      level, the VDDA level and the slope dVDDA/dt, and the capacitance that the ramp
-*      charges, C_L + C_M = (charge from VDDH less the detector's bias) / (0.8 VDDH);
+*   1. runs the ramp transient at the corner and picks one solved point, at VDDA = 50 % of
+*      VDDH or, if the array decides late, 10 % of VDDH past its decision (at most 80 %);
+*      there it takes the gate level, the VDDA level and the slope dVDDA/dt, and over
+*      +-5 % of VDDH the capacitance that the ramp charges,
+*      C_L + C_M = (charge from VDDH less the detector's bias) / (0.1 VDDH);
 *   2. imposes those two levels in an .op through 1 MH inductors (open in AC) with the ramp
 *      sink in place and PWR_EN high, and fails unless the .op switch current equals
 *      (C_L + C_M) dV/dt within 20 % and every array cell holds the state that the transient
-*      gives it at mid-ramp;
+*      gives it at that instant;
 *   3. breaks the loop at the nulling resistor xrz (plate M -> MZ, on the loop's only path
 *      back to the gate) with a Tian probe: the series voltage injection vt is made as its
 *      exact equivalent, a current vt / R_z across xrz (R_z read in the .op from a 1 uA DC
@@ -16,16 +18,18 @@
 *        T = -1 / (1 - 1/X),  X = 2 (ip1 v2 - v1 ip2) + v1 + ip2
 *      (ip: probe current MZ -> M, v: voltage at MZ; run 1 voltage, run 2 current injection);
 * Figures: pm_deg, loop_gain_1khz_db, ugf_mhz, gm_db (if the phase reaches -180 degrees
-* below 1 GHz), op_current_ratio, op_cells_unlike, and the levels and currents behind them.
+* below 1 GHz), op_current_ratio, op_cells_unlike, vdda_frac (VDDA over VDDH at the instant),
+* and the levels and currents behind them.
 
 .include ../cells/header.spice
 .include ../cells/puf_array.spice
 
 .param rsel=0
 .param ton=0.5u
-* first transient: past 50 % of VDDH at every corner of the setting
+* first transient: past 85 % of VDDH at every corner of the setting
 .param tstop1={ton + 4u + 6u*rsel}
 .csparam tstop1c={tstop1}
+.csparam vddc={vdd}
 * maximum step as in the ramp bench
 .param tmax=20n
 .csparam tmaxc={tmax}
@@ -34,9 +38,9 @@
 
 * cell states for the .op: the cells fall in two groups by the pull-up that the offsets
 * below weaken (group a: the left one), and each group's storage nodes are set at the mean
-* levels that the transient reads in that group at mid-ramp (va_q and the rest, set before
-* the .op). Without these the .op can leave decided cells at their metastable points, a load
-* that the transient never shows.
+* levels that the transient reads in that group at the chosen instant (va_q and the rest, set
+* before the .op). Without these the .op can leave decided cells at their metastable points,
+* a load that the transient never shows.
 .param va_q=0
 .param va_qb={0.5*vdd}
 .param vb_q={0.5*vdd}
@@ -132,49 +136,86 @@ foreach n $cells
   save v(xarr.{$n}.q) v(xarr.{$n}.qb)
 end
 
+* Stop the transient at 90 % of VDDH, since the highest instant and its charge window end by
+* 85 % and nothing here reads the ramp's end. ngspice logs the stop as "Too many iterations
+* without convergence" before "tran simulation interrupted".
+let vstop = 0.9*vddc
+stop when v(vdda) > $&vstop
 tran 0.2n $&tstop1c 0 $&tmaxc
+delete all
 let vdd_v = v(vddh)[0]
 echo "vddh = $&vdd_v"
 
-* ---- 1. mid-ramp levels from the ramp transient
-let tmid = -1
-let t40 = -1
-let t60 = -1
-meas tran tmid when v(vdda)=$&vdd_v*0.5 rise=1
-meas tran t40 when v(vdda)=$&vdd_v*0.4 rise=1
-meas tran t60 when v(vdda)=$&vdd_v*0.6 rise=1
-if tmid < 0 | t40 < 0 | t60 < 0
-  echo "Error: VDDA did not pass 40 to 60 % in the first transient"
-  set fail = 1
-  let tmid = 1u
-  let t40 = 0.9u
-  let t60 = 1.1u
-end
-* PWR_OK read at 60 %, not found by a crossing: at ss slow it sets only after this
-* transient ends, and a crossing measure that finds nothing voids the run
-let pok60 = 0
-meas tran pok60 find v(pwr_ok) at=$&t60
-if pok60 > vdd_v*0.5
-  echo "Error: PWR_OK set before mid-ramp"
-  set fail = 1
+* ---- 1. levels at a decided instant of the ramp transient
+* cells undecided (|Q - QB| below half of VDDA) at every solved point
+let undecided = time*0
+foreach n $cells
+  let undecided = undecided + (abs(v(xarr.{$n}.q) - v(xarr.{$n}.qb)) lt 0.5*v(vdda))
 end
 
-* gate and VDDA levels, and the cell states below, all at the first time point past
-* mid-ramp: a solved point, so that the .op sees one instant of the transient. Levels
-* interpolated between steps of 20 ns can be a few mV off, and the switch is in
-* subthreshold, where 6 mV on the gate is 25 % of its current.
+let tmid = -1
+meas tran tmid when v(vdda)=$&vdd_v*0.5 rise=1
+if tmid < 0
+  echo "Error: VDDA did not reach 50 % of VDDH in the first transient"
+  set fail = 1
+  let tmid = 1u
+end
 let kmid = mean(time lt tmid)*length(time)
-let vgmid = v(xhdr.g)[kmid]
-let vamid = v(vdda)[kmid]
-let tmid = time[kmid]
+let mid_cells_undecided = undecided[kmid]
+echo "mid_cells_undecided = $&mid_cells_undecided"
+
+* Find the solved point just after the last one with any cell undecided. Counting from the
+* end avoids the start of the ramp, where VDDA below VSS makes every cell look decided.
+let idx = vector(length(time))
+let klast = length(time) - 1
+let kdec = vecmax((undecided gt 0)*idx) + 1
+if kdec > klast
+  echo "Error: cells still undecided at the end of the first transient"
+  set fail = 1
+  let kdec = klast
+end
+let decided_vdda_frac = v(vdda)[kdec]/vdd_v
+echo "decided_vdda_frac = $&decided_vdda_frac"
+
+* Take the first solved point at 50 % of VDDH, or 10 % of VDDH past the array's decision if
+* that is later. While cells resolve, their current is no DC state of the array, and their
+* decision dips VDDA, which the loop needs that further rise to recover from. A solved point,
+* not an interpolated one, because 6 mV on the subthreshold gate is 25 % of the switch current.
+let vop = vdd_v*0.5
+if decided_vdda_frac > 0.4
+  let vop = vdd_v*(decided_vdda_frac + 0.1)
+end
+let past = (idx ge kdec)*(v(vdda) ge vop)
+let kop = vecmin(past*idx + (1 - past)*2*length(time))
+if kop > klast
+  echo "Error: VDDA did not pass the chosen level in the first transient"
+  set fail = 1
+  let kop = klast
+end
+let vgmid = v(xhdr.g)[kop]
+let vamid = v(vdda)[kop]
+let tmid = time[kop]
+let vdda_frac = vamid/vdd_v
+echo "vdda_frac = $&vdda_frac"
+* The cap keeps the instant and its charge window (to 85 %) on the ramp that the loop sets.
+* At ss the cells decide as late as 66 % of VDDH, and the slope is still the ramp's own there.
+if vdda_frac > 0.8
+  echo "Error: the chosen instant is past 80 % of VDDH"
+  set fail = 1
+end
+let pokop = v(pwr_ok)[kop]
+if pokop > vdd_v*0.5
+  echo "Error: PWR_OK set before the chosen instant"
+  set fail = 1
+end
 
 * cell states: Q - QB of every cell, and the mean Q and QB of each group for the nodesets
 let qtr = vector($ncell)*0
 let qbtr = vector($ncell)*0
 let k = 0
 foreach n $cells
-  let qtr[k] = v(xarr.{$n}.q)[kmid]
-  let qbtr[k] = v(xarr.{$n}.qb)[kmid]
+  let qtr[k] = v(xarr.{$n}.q)[kop]
+  let qbtr[k] = v(xarr.{$n}.qb)[kop]
   let k = k + 1
 end
 let dqtr = qtr - qbtr
@@ -189,7 +230,7 @@ echo "cells_a_q_v = $&va_q"
 echo "cells_a_qb_v = $&va_qb"
 echo "cells_b_q_v = $&vb_q"
 echo "cells_b_qb_v = $&vb_qb"
-let tran_cells_undecided = mean(abs(dqtr) lt 0.5*vamid)*$ncell
+let tran_cells_undecided = undecided[kop]
 echo "tran_cells_undecided = $&tran_cells_undecided"
 set tplot = $curplot
 set undecided_s = "$&tran_cells_undecided"
@@ -198,7 +239,7 @@ set vaqb_s = "$&va_qb"
 set vbq_s = "$&vb_q"
 set vbqb_s = "$&vb_qb"
 
-* slope over +-50 ns about mid-ramp
+* slope over +-50 ns about the instant
 let ts1 = tmid - 50n
 let ts2 = tmid + 50n
 let vs1 = 0
@@ -207,25 +248,47 @@ meas tran vs1 find v(vdda) at=$&ts1
 meas tran vs2 find v(vdda) at=$&ts2
 let slope = (vs2 - vs1)/100n
 if slope <= 0
-  echo "Error: no positive slope at mid-ramp"
+  echo "Error: no positive slope at the chosen instant"
   set fail = 1
   let slope = 1
 end
 let slope_v_per_us = slope*1e-6
 echo "slope_v_per_us = $&slope_v_per_us"
-* charge from VDDH over 40 to 60 % (less the detector bias, taken from the .op below)
-let q4060 = 0
-meas tran q4060 integ i(vvddh) from=$&t40 to=$&t60
-let dt4060 = t60 - t40
-let dv4060 = vdd_v*0.2
+
+* charge from VDDH over +-5 % of VDDH about the instant (less the detector bias, taken
+* from the .op below)
+let vqlo = vamid - 0.05*vdd_v
+let vqhi = vamid + 0.05*vdd_v
+let tqlo = -1
+let tqhi = -1
+meas tran tqlo when v(vdda)=$&vqlo rise=1
+meas tran tqhi when v(vdda)=$&vqhi rise=1
+if tqlo < 0 | tqhi < 0
+  echo "Error: VDDA did not pass the charge window in the first transient"
+  set fail = 1
+  let tqlo = 0.9u
+  let tqhi = 1.1u
+end
+* PWR_OK read at the window's end, not found by a crossing: at ss slow it sets only after
+* this transient ends, and a crossing measure that finds nothing voids the run
+let pokhi = 0
+meas tran pokhi find v(pwr_ok) at=$&tqhi
+if pokhi > vdd_v*0.5
+  echo "Error: PWR_OK set within the charge window"
+  set fail = 1
+end
+let qwin = 0
+meas tran qwin integ i(vvddh) from=$&tqlo to=$&tqhi
+let dtwin = tqhi - tqlo
+let dvwin = vdd_v*0.1
 set tmid_s = "$&tmid"
 set slope_s = "$&slope"
-set q_s = "$&q4060"
-set dt_s = "$&dt4060"
-set dv_s = "$&dv4060"
+set q_s = "$&qwin"
+set dt_s = "$&dtwin"
+set dv_s = "$&dvwin"
 set vdd_s = "$&vdd_v"
 
-* ---- 2. operating point with the mid-ramp levels imposed (sink in place, PWR_EN high)
+* ---- 2. operating point with the instant's levels imposed (sink in place, PWR_EN high)
 set vamid_s = "$&vamid"
 set vgmid_s = "$&vgmid"
 alterparam va_q = $vaq_s
@@ -236,7 +299,7 @@ reset
 * The reset clears the offsets: set them again where the transient's cells are decided.
 * Where the nodesets alone do not converge, ngspice falls back to gmin stepping, which drops
 * them, and at ff that left every cell at its metastable point. Stepping down from there, the
-* offsets lead each cell to its side. Cells still undecided at mid-ramp are nearer their
+* offsets lead each cell to its side. Cells still undecided at the instant are nearer their
 * metastable point than any decided state, so they go without the offsets.
 if $undecided_s eq 0
 .include cell_offsets.inc
@@ -264,7 +327,7 @@ let iop_ua = iop*1e6
 let idet_ua = idet*1e6
 echo "iop_ua = $&iop_ua"
 echo "idet_ua = $&idet_ua"
-* (C_L + C_M) from the transient: switch charge over 40 to 60 % per volt
+* (C_L + C_M) from the transient: switch charge over the window per volt
 let ctot = (-$q_s - idet*$dt_s) / $dv_s
 let ctot_pf = ctot*1e12
 echo "ctot_pf = $&ctot_pf"
@@ -277,7 +340,7 @@ if op_current_ratio < 0.8 | op_current_ratio > 1.2
   echo "Error: .op switch current is not (C_L + C_M) dV/dt within 20 %"
   set fail = 1
 end
-* every cell as the transient has it at mid-ramp, within 10 % of VDDH
+* every cell as the transient has it at the instant, within 10 % of VDDH
 let dqop = vector($ncell)*0
 let k = 0
 foreach n $cells
@@ -296,7 +359,7 @@ let op_cell_dev_mv = vecmax(dqdev)*1000
 echo "op_cells_unlike = $&op_cells_unlike"
 echo "op_cell_dev_mv = $&op_cell_dev_mv"
 if op_cells_unlike > 0
-  echo "Error: the .op holds cells unlike the transient at mid-ramp"
+  echo "Error: the .op holds cells unlike the transient at the instant"
   set fail = 1
 end
 

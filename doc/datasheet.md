@@ -143,41 +143,47 @@ seconds are read from each run's usage line. In the ramp and loop benches each c
 60 mV pull-up offset in place of mismatch.
 
 - t1090: VDDA from 10 to 90 % of VDDH (ramp_time, 1 to 10 us).
-- Phase margin: the Miller loop at mid-ramp, broken by a Tian probe (header_stability, at
-  least 45 deg). The loop gain at 1 kHz is printed beside it.
+- Phase margin: the Miller loop broken by a Tian probe (header_stability, at least 45 deg).
+  It is taken at one solved point of the ramp transient, at 50 % of VDDH or, where the array
+  decides later, 10 % of VDDH past its decision. The loop gain at 1 kHz and the VDDA of that
+  point are printed beside it.
 - Slope ratio: the VDDA slope at 50 % of VDDH over I_r / C_M, near 1 while the loop sets the
   ramp.
 - Lowest VDDA: from PWR_EN rising to PWR_OK, the dip as the clamp lets go.
 - Idle current: header and idle array from VDD and VDDH after PWR_OK (the bench fails above
   1 uA).
 
-| corner | setting | t1090 (us) | phase margin (deg) | loop gain at 1 kHz (dB) | slope ratio | lowest VDDA (mV) | idle current (nA) | CPU s ramp / loop / glitch |
-|---|---|---|---|---|---|---|---|---|
-| tt (1.8 V, 27 C) | fast (rsel=0) | 1.80 | 94.8 | 9.3 | 0.93 | -82 | 6.8 | 66 / 59 / 0.7 |
-| tt (1.8 V, 27 C) | slow (rsel=1) | 5.05 | 96.4 | 10.3 | 0.89 | -67 | 6.7 | 82 / 69 / 1.1 |
-| ss (1.62 V, -40 C) | fast (rsel=0) | 2.26 | 52.3 | 12.4 | 0.94 | -167 | 4.2 | 85 / 87 / 0.9 |
-| ss (1.62 V, -40 C) | slow (rsel=1) | 6.51 | 67.0 | 13.4 | 0.96 | -175 | 3.8 | 78 / 92 / 1.1 |
-| ff (1.98 V, -40 C) | fast (rsel=0) | 1.39 | 98.3 | -0.1 | 0.73 | -101 | 6.1 | 109 / 170 / 0.8 |
-| ff (1.98 V, -40 C) | slow (rsel=1) | 3.97 | 99.5 | 2.4 | 1.01 | -91 | 5.9 | 109 / 172 / 1.2 |
-| sf (1.98 V, 85 C) | fast (rsel=0) | 1.68 | 95.1 | 11.5 | 0.89 | -40 | 37.9 | 81 / 53 / 0.7 |
-| sf (1.98 V, 85 C) | slow (rsel=1) | 4.63 | 96.3 | 12.1 | 0.89 | -26 | 39.3 | 84 / 62 / 1.1 |
-| fs (1.62 V, -40 C) | fast (rsel=0) | 1.98 | 91.4 | 8.2 | 0.93 | -135 | 3.8 | 74 / 65 / 1.0 |
-| fs (1.62 V, -40 C) | slow (rsel=1) | 5.84 | refused (96.2) | 8.9 | 0.58 | -124 | 3.4 | 98 / 75 / 1.2 |
+| corner | setting | t1090 (us) | phase margin (deg) | loop gain at 1 kHz (dB) | loop point (% of VDDH) | slope ratio | lowest VDDA (mV) | idle current (nA) | CPU s ramp / loop / glitch |
+|---|---|---|---|---|---|---|---|---|---|
+| tt (1.8 V, 27 C) | fast (rsel=0) | 1.80 | 94.9 | 9.2 | 52.5 | 0.93 | -82 | 6.8 | 66 / 44 / 0.7 |
+| tt (1.8 V, 27 C) | slow (rsel=1) | 5.05 | 96.4 | 10.3 | 50.2 | 0.89 | -67 | 6.7 | 82 / 48 / 1.1 |
+| ss (1.62 V, -40 C) | fast (rsel=0) | 2.26 | 65.0 | 11.7 | 76.3 | 0.94 | -167 | 4.2 | 85 / 46 / 0.9 |
+| ss (1.62 V, -40 C) | slow (rsel=1) | 6.51 | 65.2 | 13.1 | 70.8 | 0.96 | -175 | 3.8 | 78 / 59 / 1.1 |
+| ff (1.98 V, -40 C) | fast (rsel=0) | 1.39 | 97.1 | 1.0 | 59.5 | 0.73 | -101 | 6.1 | 109 / 99 / 0.8 |
+| ff (1.98 V, -40 C) | slow (rsel=1) | 3.97 | 99.6 | 2.4 | 55.5 | 1.01 | -91 | 5.9 | 109 / 93 / 1.2 |
+| sf (1.98 V, 85 C) | fast (rsel=0) | 1.68 | 95.1 | 11.5 | 50.6 | 0.89 | -40 | 37.9 | 81 / 41 / 0.7 |
+| sf (1.98 V, 85 C) | slow (rsel=1) | 4.63 | 96.3 | 12.1 | 50.1 | 0.89 | -26 | 39.3 | 84 / 47 / 1.1 |
+| fs (1.62 V, -40 C) | fast (rsel=0) | 1.98 | 90.6 | 8.2 | 64.8 | 0.93 | -135 | 3.8 | 74 / 42 / 1.0 |
+| fs (1.62 V, -40 C) | slow (rsel=1) | 5.84 | 95.9 | 9.4 | 60.6 | 0.58 | -124 | 3.4 | 98 / 54 / 1.2 |
 
 Every ramp run sets PWR_OK exactly once (the bench fails otherwise), and no glitch run (a 0.3 V,
 20 ns step on VDDA at 85 % of the ramp) sets it at all. The six crossings of doc/crossings.md
 give one edge as well. The ramp figures are from runs on the header with the keeper's release
-hold. The loop columns and the glitch CPU seconds are from the runs before it (the hold is off
-while the ramp runs), and the glitch runs at tt and ss were repeated with it (0 false sets). ramp_time is met at all ten runs, 1.39 to 6.51 us. header_stability
-is met at nine runs, 52.3 deg at ss fast being the lowest. At fs slow the loop bench refuses the
-run: the array's cells are still resolving at mid-ramp, and the .op switch current is
-1.37 times (C_L + C_M) dV/dt. The figure printed there, 96.2 deg, is not a result. The slope
+hold, and so are the loop columns. The glitch CPU seconds are from the runs before it (the
+hold is off while the ramp runs), and the glitch runs at tt and ss were repeated with it
+(0 false sets). ramp_time is met at all ten runs, 1.39 to 6.51 us. header_stability is met at
+all ten runs, 65.0 deg at ss fast being the lowest. At tt fast and at ss, ff and fs the array
+of these benches decides at 42 to 66 % of VDDH, so the loop point moves to 52 to 76 %. Every loop
+run's .op draws 0.98 to 1.02 times (C_L + C_M) dV/dt through the switch and holds every cell
+within 0.12 mV of the transient. The loop bench costs 1.55 and 1.65 CPU-min at ff against its
+1.5 CPU-min budget (0.7 to 1.0 elsewhere). About 36 CPU-s of an ff run go to the transient's
+starting operating point, which needs gmin stepping there and converges directly at tt. The slope
 ratio stays within 0.89 to 1.01 except at ff fast (0.73) and fs slow (0.58). At fs slow the 100 ns
 window of the slope ends on a dip of VDDA of 10 to 15 mV as the cells decide, and the figure
 follows the few ns by which the solver places that dip. The waveform agrees within 0.1 mV
 with the run before the keeper's release hold (0.79) up to 6.21 us, and the dip comes 30 ns
 earlier. t1090 is the same in both. ff fast has not been examined. The loop gain at
-1 kHz is only -0.1 to 13.4 dB, lowest at ff, where the switch's own gm / gds is about 6 in the
+1 kHz is only 1.0 to 13.1 dB, lowest at ff, where the switch's own gm / gds is about 6 in the
 .op. The dip below VSS as the ramp starts reaches -175 mV at ss and is open
 (doc/failures.md). In the pulsed 50 MHz reads after PWR_OK, VDDA droops 33.2 mV below VDDH at
 ff against a 30 mV budget (14 to 29 mV elsewhere), with about 2.5 times the precharge charge

@@ -254,7 +254,7 @@ Each entry: what failed, where it was seen, the cause, and the fix now in the de
   decided. An undecided cell is nearer its metastable point than either decided state, so the
   .op leaves it there (0.17 V from the transient at ff, fast ramp).
 
-## loop bench: refused at fs, slow setting (open)
+## loop bench: refused at fs, slow setting
 - Seen: loop bench at fs, slow ramp (schematic): the .op switch current is 1.37 times
   (C_L + C_M) dV/dt (3.10 against 2.27 uA), and every cell of the .op is 0.31 V from the
   transient, where Q - QB is 0.31 V at a VDDA of 0.81 V and still growing. The bench refuses
@@ -265,8 +265,50 @@ Each entry: what failed, where it was seen, the cause, and the fix now in the de
   which 0.68 uA went into the resolving cells (0.04 uA in the .op). The switch's operating
   point is right; (C_L + C_M) dV/dt leaves out the array's resolution current, and the .op's
   array is not the transient's.
-- Fix: none yet. The loop needs its figure at an instant where the cells are decided, or an
-  array load in the .op that matches the resolving cells.
+- Also: every cell carries the same offset, so the whole array decides within one solver
+  step, at 50.4 % of VDDH at fs slow (read from a waveform dump of the run, not kept). For that
+  step 25 uA goes into the array and VDDA dips by 1 % of VDDH. The loop then takes until about
+  60 % to bring the switch current back within 1 % of its steady 2.90 uA. The 40 to 60 %
+  window of C_L + C_M held that charge and read 13.97 pF, against 13.01 pF for the decided
+  array over 60 to 80 %.
+- First try: the first solved point at or after 50 % with no cell undecided (|Q - QB| under
+  half of VDDA). At fs slow that was the step at which the count fell to zero, at 50.44 %, with
+  Q - QB 0.41 V and the low node still at 0.22 V. The .op current was 7.1 times
+  (C_L + C_M) dV/dt, whose slope (0.033 V/us) fell in the dip, and all 324 cells differed from
+  the transient, by up to 431 mV. Refused.
+- Fix: the bench takes the solved point at 50 % of VDDH, or 10 % of VDDH past the last solved
+  point with any cell undecided if that is later, and prints its VDDA fraction (vdda_frac) and
+  the fraction at the array's decision (decided_vdda_frac). It fails past 80 % of VDDH or with
+  PWR_OK already set. C_L + C_M comes from +-5 % of VDDH about the same instant. A 75 % cap was
+  tried first and refused ss fast, where the cells decide at 65.8 % and the instant is 76.3 %.
+  The slope there (0.570 V/us) is the ramp's own 10 to 90 % mean (0.573 V/us), so the loop
+  still sets the ramp, and the cap is 80 %. The current, cell and unity-crossing checks are
+  unchanged.
+- Result: header_stability is met at all ten runs
+  (`signoff sim signoff/subpuf.toml loop --corner C --at rsel=R`, schematic), 65.0 deg at ss
+  fast being the lowest. The .op current is 0.984 to 1.015 times (C_L + C_M) dV/dt and no .op
+  cell differs from the transient by more than 0.12 mV. At ss fast the earlier 52.3 deg was
+  read at 50 % with every cell still near its metastable point. The figures are in the
+  datasheet's header table.
+
+## loop bench: over its CPU budget at ff (open)
+- Seen: 2.0 and 2.1 CPU-min at ff (fast and slow setting) in CI against 1.5. Run alone, or
+  beside one other run, the same deck takes 1.3 to 1.9 CPU-min at ff fast, with the load on
+  the machine, and 0.7 to 1.0 CPU-min at the other corners.
+- Cause: at ff the operating point at the start of the transient does not converge directly,
+  and dynamic gmin stepping takes about 36 CPU-s (`rusage all` added to one run: 49 s of
+  analysis, of which 13.5 s are the transient's steps). At tt it converges directly (20 s of
+  analysis, 10 s of steps). The ramp's end, from 90 % of VDDH to PWR_OK and the bias turning
+  off, cost a further 13 CPU-s of 93 at ff fast.
+- Fix: the first transient stops once VDDA passes 90 % of VDDH (`stop when`), which is past
+  the highest instant and its charge window (at ss slow the transient ends first, past 85 %).
+  Every figure of the ff fast run is unchanged, and the run took 80 CPU-s against 93 CPU-s
+  when run beside it without the stop.
+- Tried, not kept: nodesets at VSS for every storage node, in place of the defaults at half
+  of VDD on the unpowered array, left the gmin stepping as it was. 400 direct iterations in
+  place of 100 (`itl1=400`) still ended in gmin stepping, and the ff fast run took 171 CPU-s.
+- Result: in the ten runs of the entry above, ff fast took 1.65 and ff slow 1.55 CPU-min, so
+  the bench is still over its budget at ff. The start's operating point is the open part.
 
 ## header: Schmitt trigger set inside its hysteresis by a solver step
 - Seen: ramp bench at tt, slow ramp (schematic, 20 ns maximum step): PWR_OK rose at 7.820 us
