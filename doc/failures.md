@@ -307,6 +307,8 @@ Each entry: what failed, where it was seen, the cause, and the fix now in the de
 - Tried, not kept: nodesets at VSS for every storage node, in place of the defaults at half
   of VDD on the unpowered array, left the gmin stepping as it was. 400 direct iterations in
   place of 100 (`itl1=400`) still ended in gmin stepping, and the ff fast run took 171 CPU-s.
+  Source stepping in place of gmin stepping (`gminsteps=0`) took 113 CPU-s and moved the
+  array's decision from 49.1 to 47.9 % of VDDH (97.14 deg in both).
 - Result: in the ten runs of the entry above, ff fast took 1.65 and ff slow 1.55 CPU-min, so
   the bench is still over its budget at ff. The start's operating point is the open part.
 
