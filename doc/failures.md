@@ -506,8 +506,19 @@ Each entry: what failed, where it was seen, the cause, and the fix now in the de
   against 13.7. The first sample, the same way with every node saved, gave clear_changed 4
   against 6 and no reversal in any ramp, so what remains there is not a reversal and is not
   explained yet. The cold counts are therefore largely the solver's, and halving the step
-  everywhere costs more than the budget allows; a step set by the cells' snap at each corner
-  is not built yet.
+  everywhere costs more than the budget allows.
+- Later runs. With the write drivers' hold on devices of its own (a release that no longer
+  follows each latch's data), the clear bench at ss gave clear_changed 7 and 4, abort_changed 9
+  and 7, repeat_changed 4 and 7, at 11.6 CPU-min a run
+  (`signoff sim signoff/subpuf.toml clear --corner ss --samples 2`, schematic). The same with
+  the snap band's sine at half its period at -40 C only (steps near 0.5 ns there, set through
+  `temper` in the B source) gave clear_changed 0 and 3, abort_changed 0 and 1, repeat_changed 0
+  and 2, at 16.0 CPU-min a run. That is the third attempt on a step set for the cold corners.
+  It was not kept: it still misses the row, and it would add about 26 CPU-min to CI at the
+  three -40 C corners. repeat_changed, two power-ups from the same state, stays as large as
+  clear_changed in every run, so what remains is the solver's resolution near balance (a cell
+  within about 1 mV of balance, some 3 % of them, goes either way) and not a history of the
+  circuit.
 
 ## imbalance search: stopped at once on the netlist under sign-off
 - Seen: benches/imbalance.py stopped within seconds at its first transient.
