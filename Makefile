@@ -3,7 +3,7 @@
 #   make id      power the array up through the header at typical (tt, 1.8 V, 27 C, fast ramp) and print its 256-bit ID
 #   make test    the tests that CI runs: unit tests, the whole sign-off, the pending list
 #   make crossings  each block's short bench at the crossings of the supply, temperature, process and passives ranges (outside CI)
-#   make plots   the datasheet's plots, from runs of the short benches at the five corners (outside CI)
+#   make plots   the datasheet's plots, from runs of the short benches at the five corners and of the macro at tt (outside CI)
 SHELL := /bin/bash
 PYTHON ?= python3
 export TMPDIR ?= /tmp
@@ -62,6 +62,7 @@ plots: build
 	signoff sim signoff/subpuf.toml ramp --corner tt,ss,ff,sf,fs --at rsel=0,1 -j 1 --out build/plots/ramp
 	signoff sim signoff/subpuf.toml column --corner tt,ss,ff,sf,fs -j 1 --out build/plots/column
 	signoff sim signoff/subpuf.toml powerup --corner tt --samples 2 -j 1 --out build/plots/powerup
+	signoff sim signoff/subpuf.toml macro --corner tt --samples 2 --at rsel=0 --at waves=1 -j 1 --out build/plots/macro
 	$(PYTHON) doc/plots.py --runs build/plots
 
 clean:

@@ -14,6 +14,10 @@
 .csparam tmax={rsel > 0.5 ? 2n : 1n}
 .csparam vdd_v={vdd}
 
+* waveforms of row 5, column 0 for the datasheet's plots, written only when waves=1 (make plots)
+.param waves=0
+.csparam waves={waves}
+
 * supplies
 vvdd vdd 0 pwl(0 0 50n {vdd})
 vvddh vddh 0 pwl(0 0 50n {vdd})
@@ -104,6 +108,10 @@ foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     save v(xdut.xarr.xr$r[0]c$c[0].q) v(xdut.xarr.xr$r[0]c$c[0].qb)
   end
 end
+if waves gt 0.5
+  save v(ce_m) v(we_m) v(a0_m) v(a1_m) v(a2_m) v(a3_m) v(xdut.wen)
+  save v(xdut.wl5) v(xdut.pch_b) v(xdut.sae) v(xdut.bl0) v(xdut.blb0)
+end
 
 * Cap the step by the setting. A cell deciding on the ramp loses its mismatch to longer
 * steps: a balanced cell came out of 20 ns steps as if it had 3 mV of pull-up offset at 27 C
@@ -181,6 +189,10 @@ end
 echo "macro: level node_min $&lo"
 echo "macro: level node_max $&hi"
 wrdata supply.txt v(pwr_ok) v(pwr_en_m)
+if waves gt 0.5
+  wrdata waves.txt v(clk) v(ce_m) v(we_m) v(a0_m) v(a1_m) v(a2_m) v(a3_m) v(xdut.wen) v(xdut.wl5)
+  + v(xdut.pch_b) v(xdut.sae) v(xdut.bl0) v(xdut.blb0) v(q0) v(xdut.xarr.xr5c0.q) v(xdut.xarr.xr5c0.qb) v(xdut.vdda)
+end
 * print CPU time and peak memory
 shell echo usage: cpu_ticks `cut -d" " -f14,15 /proc/$$/stat` peak `grep VmHWM /proc/$$/status`
 .endc

@@ -4,11 +4,7 @@ import argparse
 import pathlib
 import sys
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
+import numpy as np
 
 HERE = pathlib.Path(__file__).resolve().parent
 CORNERS = {
@@ -20,12 +16,29 @@ CORNERS = {
 }
 COLORS = {"tt": "black", "ss": "tab:blue", "ff": "tab:red", "sf": "tab:green", "fs": "tab:orange"}
 COLUMN = ["GCLK", "WL3", "WL12", "PCH_B", "SAE", "BL", "BLB", "Q", "cell 3 Q", "cell 12 Q", "WEN"]
+MACRO = ["CLK", "CE", "WE", "A0", "A1", "A2", "A3", "WEN", "WL5", "PCH_B", "SAE", "BL0", "BLB0", "Q0",
+         "cell Q", "cell QB", "VDDA"]
+MACRO_ROW = 5
+MACRO_RUN = "tt_rsel_0.0_waves_1.0_sample_1"
+
+
+def pyplot():
+    # Import matplotlib only to draw, so that the tests of the parsing run without it.
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    return plt
 
 
 def load(path, names):
     if not path.is_file():
         raise SystemExit(f"plots: {path} is missing (run `make plots`)")
-    data = np.loadtxt(path)
+    try:
+        data = np.loadtxt(path)
+    except ValueError as error:
+        raise SystemExit(f"{path}: not a wrdata table ({error})") from None
     if data.ndim != 2 or data.shape[1] != 2 * len(names):
         raise SystemExit(f"{path}: expected {2 * len(names)} columns, found {data.shape}")
     return data[:, 0], {name: data[:, 2 * k + 1] for k, name in enumerate(names)}
@@ -35,9 +48,35 @@ def run_folder(runs, bench, corner, suffix=""):
     return runs / bench / "spec" / bench / f"{corner}{suffix}"
 
 
+def rising_edges(t, v, level):
+    above = v > level
+    k = np.nonzero(~above[:-1] & above[1:])[0]
+    return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+
+
+def access_cycle(t, v, row, write):
+    """Start and end of the first clock cycle that captures an access of row (a write if write)."""
+    level = np.max(v["CLK"]) / 2
+    edges = rising_edges(t, v["CLK"], level)
+
+    # Sample the sequencer's outputs at every clock rise, as the macro captures them.
+    def bit(name):
+        return np.interp(edges, t, v[name]) > level
+
+    address = sum(bit(f"A{k}").astype(int) << k for k in range(4))
+    hits = np.nonzero(bit("CE") & (bit("WE") == write) & (address == row))[0]
+    hits = hits[hits < len(edges) - 1]
+    if len(hits) == 0:
+        kind = "write" if write else "read"
+        raise SystemExit(f"plots: no {kind} of row {row} between two clock rises in the macro run")
+    k = hits[0]
+    return edges[k], edges[k + 1]
+
+
 def powerup(runs):
     folder = run_folder(runs, "powerup", "tt", "_sample_1")
     t, v = load(folder / "pu.txt", ["VDDA", "PWR_OK", "cell 0,0 Q", "cell 0,0 QB", "cell 0,1 Q", "cell 0,1 QB"])
+    plt = pyplot()
     fig, ax = plt.subplots(figsize=(6, 3.2), dpi=100)
     for name, trace in v.items():
         ax.plot(t * 1e6, trace, label=name, lw=1.2 if name in ("VDDA", "PWR_OK") else 0.9)
@@ -53,6 +92,7 @@ def powerup(runs):
 def read(runs):
     t, v = load(run_folder(runs, "column", "tt") / "col.txt", COLUMN)
     ns = t * 1e9
+    plt = pyplot()
     fig, axes = plt.subplots(3, 1, figsize=(6, 5.2), dpi=100, sharex=True)
     for name in ("GCLK", "WL3", "WL12", "PCH_B", "SAE", "WEN"):
         axes[0].plot(ns, v[name], label=name, lw=0.9)
@@ -70,6 +110,7 @@ def read(runs):
 
 
 def corner_panels(titles, xlabel, suptitle, name, draw):
+    plt = pyplot()
     fig, axes = plt.subplots(1, 2, figsize=(7, 3.2), dpi=100, sharey=True)
     for corner, label in CORNERS.items():
         draw(axes, corner, dict(color=COLORS[corner], lw=1.0, label=label), dict(color=COLORS[corner], lw=0.8, ls="--"))
@@ -111,7 +152,58 @@ def column(runs):
     corner_panels(titles, "time from GCLK rise (ns)", "one column at 50 MHz timing, five corners (schematic)", "column.png", draw)
 
 
-PLOTS = {"powerup": powerup, "read": read, "ramp": ramp, "column": column}
+def cycle_panels(t, v, start, end, groups, title, name):
+    # Show the cycle from 2 ns before its capturing clock rise to the next rise.
+    window = (t >= start - 2e-9) & (t <= end)
+    ns = (t[window] - start) * 1e9
+    plt = pyplot()
+    fig, axes = plt.subplots(len(groups), 1, figsize=(6, 5.2), dpi=100, sharex=True)
+    for ax, group in zip(axes, groups):
+        for label, trace in group.items():
+            ax.plot(ns, v[trace][window], label=label, lw=0.9)
+        ax.legend(fontsize=6, loc="best", ncol=4)
+        ax.set_ylabel("V")
+        ax.grid(alpha=0.3)
+    axes[-1].set_xlabel("time from the capturing CLK rise (ns)")
+    axes[0].set_title(title, fontsize=8)
+    fig.tight_layout()
+    fig.savefig(HERE / name)
+
+
+def macro_waves(runs):
+    return load(run_folder(runs, "macro", MACRO_RUN) / "waves.txt", MACRO)
+
+
+def macro_read(runs):
+    t, v = macro_waves(runs)
+    start, end = access_cycle(t, v, MACRO_ROW, write=False)
+    print(f"plots: read of row {MACRO_ROW} captured at {start * 1e9:.1f} ns", flush=True)
+    groups = [
+        {"CLK": "CLK", f"WL{MACRO_ROW}": "WL5", "PCH_B": "PCH_B", "SAE": "SAE"},
+        {"BL0": "BL0", "BLB0": "BLB0", "VDDA": "VDDA"},
+        {"Q0 (sense output)": "Q0"},
+    ]
+    title = (f"whole macro, power-up read-out: read of row {MACRO_ROW}, column 0, sequencer at 50 MHz\n"
+             "tt 1.8 V 27 C, fast ramp, sample 1 (schematic)")
+    cycle_panels(t, v, start, end, groups, title, "macro_read.png")
+
+
+def macro_write(runs):
+    t, v = macro_waves(runs)
+    start, end = access_cycle(t, v, MACRO_ROW, write=True)
+    print(f"plots: complement write of row {MACRO_ROW} captured at {start * 1e9:.1f} ns", flush=True)
+    groups = [
+        {"CLK": "CLK", "WE": "WE", "WEN": "WEN", f"WL{MACRO_ROW}": "WL5"},
+        {"BL0": "BL0", "BLB0": "BLB0"},
+        {f"cell ({MACRO_ROW},0) Q": "cell Q", f"cell ({MACRO_ROW},0) QB": "cell QB"},
+    ]
+    title = (f"whole macro, complement: write of row {MACRO_ROW}, column 0, sequencer at 50 MHz\n"
+             "tt 1.8 V 27 C, fast ramp, sample 1 (schematic)")
+    cycle_panels(t, v, start, end, groups, title, "macro_write.png")
+
+
+PLOTS = {"powerup": powerup, "read": read, "ramp": ramp, "column": column,
+         "macro_read": macro_read, "macro_write": macro_write}
 
 
 def main(argv=None):

@@ -103,8 +103,8 @@ signoff/subpuf.toml`, the pending list and the CPU time of every bench run:
 Two longer targets stay outside CI. `make crossings` runs each block's shortest bench once at
 the crossings of the supply, temperature, process and passive corners that the locked corners
 leave out (results in doc/crossings.md, about 20 minutes). `make plots` runs the benches behind
-the datasheet's plots with `signoff sim` and draws them with matplotlib, which the rule
-installs when it is missing.
+the datasheet's plots with `signoff sim`, two whole-macro runs at tt among them (about 30
+CPU-min), and draws them with matplotlib, which the rule installs when it is missing.
 
 `signoff` is a tool that this project needs; it is installed on the machine and is the
 project's sign-off. Its last line is its verdict, and only `SIGNOFF PASS` is signed off;

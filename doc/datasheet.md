@@ -474,6 +474,28 @@ benches' wrdata files.
   the tt run of the same command.
 - doc/powerup.png: VDDA, PWR_OK and two cells through a fast ramp at tt, from `signoff sim
   signoff/subpuf.toml powerup --corner tt --samples 2`, sample 1, with the deck's 2 ns step cap.
+- doc/macro_read.png: the read of row 5 in the whole macro's power-up read-out, driven by the
+  sequencer at 50 MHz. The top panel holds CLK, WL5, PCH_B and SAE, the middle one BL0 and BLB0
+  with VDDA, and the bottom one the sense output Q0. Cell (5,0) holds 0, so BL0 is pulled to VSS
+  while WL5 is high (1.9 to 5.9 ns after the CLK rise) and Q0 falls 0.8 ns after SAE rises at
+  3.6 ns. BLB0 sags to 1.27 V while the sense amplifier evaluates, and both bitlines are kicked
+  about 0.2 V above VDDA as SAE falls, as they are in the column bench.
+- doc/macro_write.png: the complement write of row 5 in the same run, with CLK, WE, WEN and WL5,
+  the bitlines BL0 and BLB0, and the Q and QB of cell (5,0). The write driver pulls BLB0 to VSS
+  from the WEN rise at 1.7 ns, and the cell's Q crosses mid-supply at 2.1 ns, 0.15 ns after WL5
+  does.
+
+Each macro plot shows one clock cycle, from 2 ns before its capturing CLK rise to the next rise.
+The cycle is found in the run's own CE, WE and address pins as the first rise at which the
+sequencer presents row 5 with WE low (the read) or high (the write), so the plots follow the
+sequencer's schedule. Both come from `signoff sim signoff/subpuf.toml macro --corner tt --samples
+2 --at rsel=0 --at waves=1` (schematic, fast ramp), and sample 1 is drawn. Sample 1 has the seed
+of the sign-off's own tt run at rsel=0. The deck saves the plotted nodes and writes them to
+waves.txt only when waves=1, so the analysis is the one that the function rows judge (its
+supply.txt and every printed figure match those of the CI run of 621095b). The second sample is
+run because `signoff sim` takes two samples at least, and it is not drawn. The traces join the
+solver's own points (about 100 in a cycle under the deck's 1 ns step cap), which is why the edges
+look coarse.
 
 The runs at the crossings of the supply, temperature and passive corners are in doc/crossings.md.
 
