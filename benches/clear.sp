@@ -426,33 +426,8 @@ let ivddh_abort_ma = ipk*1000
 echo "ivddh_abort_ma = $&ivddh_abort_ma"
 
 * every saved node within a diode of the rails
-let lo = 0
-let hi = 0
-foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    foreach n q qb
-      let x = v(xdut.xarr.xr$r[0]c$c[0].$n)
-      let xl = vecmin(x)
-      let xh = vecmax(x)
-      if xl lt lo
-        let lo = xl
-      end
-      if xh gt hi
-        let hi = xh
-      end
-    end
-  end
-end
-foreach n xdut.vdda pwr_ok pwr_en clr q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-  let xl = vecmin(v($n))
-  let xh = vecmax(v($n))
-  if xl lt lo
-    let lo = xl
-  end
-  if xh gt hi
-    let hi = xh
-  end
-end
+set rails_nodes = ( xdut.vdda pwr_ok pwr_en clr q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 )
+.include rails.inc
 let node_min_v = lo
 let node_max_v = hi
 echo "node_min_v = $&node_min_v"

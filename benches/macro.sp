@@ -159,33 +159,8 @@ meas tran vamin min v(xdut.vdda) from=$&trd1 to=$&trd48
 echo "macro: level vdda_min_read $&vamin"
 
 * every saved node within a diode of the rails
-let lo = 0
-let hi = 0
-foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    foreach n q qb
-      let x = v(xdut.xarr.xr$r[0]c$c[0].$n)
-      let xl = vecmin(x)
-      let xh = vecmax(x)
-      if xl lt lo
-        let lo = xl
-      end
-      if xh gt hi
-        let hi = xh
-      end
-    end
-  end
-end
-foreach n xdut.vdda pwr_ok pwr_en_m clk q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-  let xl = vecmin(v($n))
-  let xh = vecmax(v($n))
-  if xl lt lo
-    let lo = xl
-  end
-  if xh gt hi
-    let hi = xh
-  end
-end
+set rails_nodes = ( xdut.vdda pwr_ok pwr_en_m clk q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 )
+.include rails.inc
 echo "macro: level node_min $&lo"
 echo "macro: level node_max $&hi"
 wrdata supply.txt v(pwr_ok) v(pwr_en_m)
