@@ -26,8 +26,10 @@ nothing is drawn or extracted yet. Each figure names the run that made it.
    clear's release leaves no charge on the bitlines for the next power-up to read. The row
    decoder lets every wordline fall through the same path as CLR ends, whatever address the
    last access left in the flops, so the fall leaves the same charge in the cells each time.
-2. Power-up: PWR_EN = 1 at RSEL; the bitline hold lets go while VDDA is still near 0 V. No
-   access until PWR_OK and 4 cycles of settling.
+2. Power-up: PWR_EN = 1 at RSEL; the bitline hold lets go while VDDA is still near 0 V. The
+   hold has its own device on each bitline, so its release moves BL and BLB alike whatever
+   data the write driver's latch holds (row release_split). No access until PWR_OK and 4
+   cycles of settling.
 3. Read: CLK rise -> wordline (self-timed, about 4 ns at tt) -> split -> SAE -> Q; precharge
    only once the replica wordline is low.
 4. Write: the wordline pulse with the write drivers on; the cell flips well inside it.
