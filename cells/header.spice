@@ -76,6 +76,19 @@ xnf   FX NB VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=4 ad=2.03 as=2.03 pd=14.58 ps=
 * fast enable: Vds of a few mV at 2 uA, so the fast branch keeps its ratio
 xnfe  G RSELB FX VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* ---- start follower: VDDA kept above VSS while the plate travels
+* Until the switch conducts, the sink pulls G and M down and C_M pulls the floating VDDA with
+* them. An NMOS follower from VDDH with its gate on NB sources that charge, about 0.9 I_r, at a
+* VDDA 6 to 45 mV above VSS, and turns itself off once the switch lifts VDDA. It never
+* sinks current, so the ramp carries no extra load; NB at VSS keeps it off outside RAMP.
+* slow: 3/1, 1.5 times the diode's W/L at VDDA = 0; 2/1 left -7 mV at -40 C. L = 1, not the
+* diode's 4: 8/4 and 12/4 added two thirds to the gate area on NB and slowed the bias start,
+* and at sf, fast setting, the ramp bench then set PWR_OK 100 ns after PWR_EN.
+xnv   VDDH NB VDDA VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* fast adds 5/1 through an enable, for 2.7 times the slow I_r
+xnvf  VF NB VDDA VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnvfe VDDH RSELB VF VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * ---- switch: 40 x 5/0.15 = 200 um, about 15 ohm on at tt (read droop); subthreshold
 * while ramping (tens of uA), so G sits 0.3 to 0.5 V below VDDH and the sink has headroom
 xsw   VDDA G VDDH VDDH sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=40 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -136,7 +149,13 @@ xcf   F VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 * charge into F. A 0.42/10 stack here coupled the rise of Q through its gate area onto F,
 * about 45 mV at ff, back over the set threshold: SETF fell and the reset keeper cleared the
 * latch again. A fast hold is safe because the reset keeper allows Q = 1 only once SETF is 1.
-xfh   F Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfh   F Q FH VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* hold current limit: two 0.42/8 at VDD, 2.7 to 6.8 uA (ss to ff), so the hold moves C_F by at
+* most 0.55 V in a 20 ns solver step. With the short device alone, F low, SETF and Q high was a
+* consistent solution of one long step (xfh emptying C_F within it), and the solver landed on
+* it: PWR_OK set with DET at 0.2 to 0.6 V, and the array collapsed in the ramp-done step.
+xfhl  FH VDD FH2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfhl2 FH2 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- Schmitt trigger on F: SETF = 1 only once F is below the low threshold
 xsch  F SETF VDD VSS header_schmitt
