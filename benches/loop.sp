@@ -36,15 +36,9 @@
 .option method=gear
 .nodeset v(xhdr.q)=0
 
-* cell states for the .op: the cells fall in two groups by the pull-up that the offsets
-* below weaken (group a: the left one), and each group's storage nodes are set at the mean
-* levels that the transient reads in that group at the chosen instant (va_q and the rest, set
-* before the .op). Without these the .op can leave decided cells at their metastable points,
-* a load that the transient never shows.
-.param va_q=0
-.param va_qb={0.5*vdd}
-.param vb_q={0.5*vdd}
-.param vb_qb=0
+* cell states for the .op: each storage node is set at the level that the transient reads at
+* the chosen instant (q_NAME and qb_NAME, set before the .op). Without these the .op can leave
+* decided cells at their metastable points, a load that the transient never shows.
 .include loop_nodesets.inc
 
 vvdd  vdd  0 {vdd}
@@ -209,7 +203,7 @@ if pokop > vdd_v*0.5
   set fail = 1
 end
 
-* cell states: Q - QB of every cell, and the mean Q and QB of each group for the nodesets
+* cell states: Q and QB of every cell for the nodesets, and each group's mean levels
 let qtr = vector($ncell)*0
 let qbtr = vector($ncell)*0
 let k = 0
@@ -234,10 +228,6 @@ let tran_cells_undecided = undecided[kop]
 echo "tran_cells_undecided = $&tran_cells_undecided"
 set tplot = $curplot
 set undecided_s = "$&tran_cells_undecided"
-set vaq_s = "$&va_q"
-set vaqb_s = "$&va_qb"
-set vbq_s = "$&vb_q"
-set vbqb_s = "$&vb_qb"
 
 * slope over +-50 ns about the instant
 let ts1 = tmid - 50n
@@ -291,18 +281,33 @@ set vdd_s = "$&vdd_v"
 * ---- 2. operating point with the instant's levels imposed (sink in place, PWR_EN high)
 set vamid_s = "$&vamid"
 set vgmid_s = "$&vgmid"
-alterparam va_q = $vaq_s
-alterparam va_qb = $vaqb_s
-alterparam vb_q = $vbq_s
-alterparam vb_qb = $vbqb_s
+let k = 0
+foreach n $cells
+  let vq = qtr[k]
+  let vqb = qbtr[k]
+  alterparam q_{$n} = $&vq
+  alterparam qb_{$n} = $&vqb
+  let k = k + 1
+end
 reset
 * The reset clears the offsets: set them again where the transient's cells are decided.
 * Where the nodesets alone do not converge, ngspice falls back to gmin stepping, which drops
 * them, and at ff that left every cell at its metastable point. Stepping down from there, the
-* offsets lead each cell to its side. Cells still undecided at the instant are nearer their
-* metastable point than any decided state, so they go without the offsets.
+* offsets lead each cell to its side: 60 mV on the pull-up of the node that the transient has
+* low. At -40 C the ramp's 20 ns steps can decide a cell against its own offset, so the side
+* comes from the transient, not from the offsets' checkerboard. Cells still undecided at the
+* instant are nearer their metastable point than any decided state, so they go without.
 if $undecided_s eq 0
-.include cell_offsets.inc
+  let k = 0
+  foreach n $cells
+    set side = xpl
+    if dqtr[k] gt 0
+      set side = xpr
+    end
+    let dv = @m.xarr.{$n}.{$side}.msky130_fd_pr__pfet_01v8[delvto] - 0.06
+    alter @m.xarr.{$n}.{$side}.msky130_fd_pr__pfet_01v8[delvto] = $&dv
+    let k = k + 1
+  end
 end
 alter rima = 1e-3
 alter rimg = 1e-3

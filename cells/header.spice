@@ -33,8 +33,9 @@ x9 AI AH VDD VSS header_inv
 * keeper: 1/0.15 outdrives the x1-x2 pull-up at A = 0.6 V
 x10 Y AH VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * release hold: once AH falls, 0.42/1 pulls AI to VDD within a few ns, before the set reaches
-* xfh. The fast fall of A that xfh makes couples AI down by about 0.12 V through the gates of
-* x7 and x8; without this device AI sat at the threshold of x9 then, and the set undid itself.
+* xfh. The fall of A at the set couples AI down through the gates of x7 and x8 (0.12 V with an
+* unlimited hold on F); without this device AI sat at the threshold of x9 then, and the set
+* undid itself.
 * The keeper returns on a rising A at 0.60 to 0.76 V, and the clear takes A to VDD.
 x11 AI AH VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends header_schmitt
@@ -148,10 +149,11 @@ xcf   F VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 * hold F low after the set: a short 0.42/0.15 device, so that turning it on couples little
 * charge into F. A 0.42/10 stack here coupled the rise of Q through its gate area onto F,
 * about 45 mV at ff, back over the set threshold: SETF fell and the reset keeper cleared the
-* latch again. A fast hold is safe because the reset keeper allows Q = 1 only once SETF is 1.
+* latch again. The reset keeper allows Q = 1 only once SETF is 1.
 xfh   F Q FH VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* hold current limit: two 0.42/8 at VDD, 2.7 to 6.8 uA (ss to ff), so the hold moves C_F by at
-* most 0.55 V in a 20 ns solver step. With the short device alone, F low, SETF and Q high was a
+* hold current limit: two 0.42/8 at VDD, 1.8 uA (ss, 85 C) to 6.8 uA (ff, -40 C), so the hold
+* moves C_F (0.22 pF at ff) by at most about 0.7 V in a 20 ns solver step, against 1.3 V to the
+* Schmitt's low threshold. With the short device alone, F low, SETF and Q high was a
 * consistent solution of one long step (xfh emptying C_F within it), and the solver landed on
 * it: PWR_OK set with DET at 0.2 to 0.6 V, and the array collapsed in the ramp-done step.
 xfhl  FH VDD FH2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -118,15 +118,19 @@ section.
      - high
      - current-integrating set filter with a hold of 100 ns or more, keeper on the latch; the
        Schmitt keeper's node is pulled up once the set begins, so the set cannot undo itself
-       (it did at sf, 1.62 V, -40 C, slow setting: 3 PWR_OK edges)
+       (it did at sf, 1.62 V, -40 C, slow setting: 3 PWR_OK edges); the filter's hold after the
+       set is current-limited, so no solver step of 20 ns or less can set the latch (one did,
+       reviewed below)
      - ramp bench fails unless PWR_OK sets once (every corner, both settings, and the six
        crossings of make crossings: met); 1 ns against 20 ns at tt (shown); glitch case at
        every corner (met)
    * - L3 vdda-below-vss
      - VDDA dips to -80 mV as the ramp starts
      - medium
-     - open: the plate preset as proposed gives an uncontrolled jump instead (review below)
-     - ramp bench prints the VDDA minimum after PWR_EN rises (-26 to -175 mV)
+     - a start follower from VDDH, gated by the bias node, sources the plate's charge while the
+       switch is off (reviewed below); the plate preset as proposed gave an uncontrolled jump
+     - ramp bench prints the VDDA minimum after PWR_EN rises: -0.006 to +0.036 mV at every
+       corner and setting (was -26 to -175 mV); restart bench after a 60 ns PWR_EN pulse
    * - L4 loop-op-undecided
      - .op leaves cells metastable: no unity crossing at sf
      - high
@@ -184,12 +188,14 @@ section.
    * - L13 filter-vs-step
      - an RC filter of tens of ns does not stop a set from one bad step
      - high
-     - the filter integrates a bounded current; its node is reset while PWR_EN = 0
-     - ramp bench fails on a set with the filter node above threshold
+     - the filter integrates a bounded current; its node is reset while PWR_EN = 0; the hold
+       that keeps it low after the set is bounded too (1.8 to 6.8 uA)
+     - ramp bench fails on a set with the filter node above threshold; glitch bench at 20 ns
+       steps at every corner and setting (0 false sets)
    * - L14 preset-the-plate
      - a gate preset leaves most of the dip
      - medium
-     - open (see L3)
+     - neither preset is built: the start follower of L3 serves instead
      - ramp bench
    * - L15 imbalance-one-cell
      - a one-transient ladder puts rungs on different cells
@@ -277,3 +283,22 @@ pulse shorter than the delay, which only an asynchronous reset within about 9 ns
 can make and which a full clear before every power-up covers (low; a resettable chain would
 remove it); every device has its junction sizes, and no node floats. Outcome: kept as built;
 the comments give the delay up to about 10 ns.
+
+Start follower and set-filter hold. The proposal added an NMOS follower from VDDH to VDDA with
+its gate on the bias node NB (3/1, and 5/1 through an enable at the fast setting), to source the
+charge that C_M draws from VDDA while the sink pulls the gate and plate down before the switch
+conducts. One reader ran the ramp, glitch, loop and restart benches on it. Findings: the dip is
+gone (-0.006 mV at ss at both settings, against -167 and -175 mV); the follower carries at most
+2 fA while the clamp is on, adds no static current and no dead time, and leaves the 60 ns
+restart's peaks unchanged (189 against 186 uA at ss); but with the benches' 20 ns steps the
+glitch bench set PWR_OK at ss and ff slow, the loop bench at tt fast, and the ramp bench saw
+the array collapse in the ramp-done step. The cause was not the follower (it carried under
+1e-26 A there) but the set filter's hold: a bare 0.42/0.15 NMOS that could empty C_F within one
+solver step, so that F low with SETF and Q high solved one step. The change then limited the
+hold with two 0.42/8 NMOS at VDD. A second reader worked the limit over the Schmitt trigger's
+thresholds at every corner (the one-step solution would need steps of about 37 ns), found the
+leakage onto F after the set at most 105 nA against a hold of 1.4 uA or more, no new static
+current, and no coupling at the set, and ran the glitch bench at 1.62 V and -40 C at every
+corner and the ramp at the old crossing sf, 1.62 V, -40 C, slow setting (one PWR_OK edge).
+Outcome: both built; the loop bench's .op nodesets became one per storage node, since cells that
+the cold 20 ns steps decided against their stand-in offsets were sent to their group's state.

@@ -22,11 +22,15 @@ def test_every_cell_once_and_equal_groups():
     assert sum(a for _, a in gen.cells()) == 162
 
 
-def test_each_node_takes_its_group_level():
+def test_each_node_takes_a_level_of_its_own():
+    print("one parameter a storage node, group a starting with Q low, group b with QB low")
     text = gen.nodeset_text()
-    assert "v(xarr.xr0c0.q)={va_q} v(xarr.xr0c0.qb)={va_qb}" in text
-    assert "v(xarr.xr0c1.q)={vb_q} v(xarr.xr0c1.qb)={vb_qb}" in text
+    assert "v(xarr.xr0c0.q)={q_xr0c0} v(xarr.xr0c0.qb)={qb_xr0c0}" in text
+    assert "v(xarr.xr0c1.q)={q_xr0c1} v(xarr.xr0c1.qb)={qb_xr0c1}" in text
+    assert "q_xr0c0=0 qb_xr0c0={0.5*vdd}" in text
+    assert "q_xr0c1={0.5*vdd} qb_xr0c1=0" in text
     assert len(re.findall(r"v\(xarr\.\w+\.qb?\)=", text)) == 648
+    assert len(re.findall(r"\bqb?_\w+=", text)) == 648
 
 
 def test_committed_include_and_bench_agree_with_the_generator():

@@ -42,7 +42,7 @@ nothing is drawn or extracted yet. Each figure names the run that made it.
 |---|---|---|
 | bitcell | 6 | pull-up 0.42/0.20 (sigma_b estimate 29 mV), pull-down 0.84/0.15, access 0.42/0.15 |
 | puf_array | 16 x 16 cells, 68 dummy cells, 16 precharge columns | dummy ring; precharge 0.84/0.15, equalizer 0.42/0.15 |
-| header | see cells/header.spice | Miller-ramped PMOS switch, high_po bias, MIM Miller and decoupling capacitors, replica-sensed clamp, ramp-done latch |
+| header | see cells/header.spice | Miller-ramped PMOS switch, high_po bias, MIM Miller and decoupling capacitors, replica-sensed clamp, start follower, ramp-done filter with a current-limited hold and latch |
 | rowdec | 2+2 predecoders, 16 NAND3-inverter drivers (2.0/1.0), replica wordline | |
 | ctrl | clock gate, 5 flops, delay chains, clear interlock, bitline hold | WL pulse about 4 ns at tt, 5.6 ns at ss |
 | sense_amp | 25 | StrongARM, input pair 4.0/0.50; offset sigma 12.1 mV (30 samples, tt, offset staircase) |
@@ -157,37 +157,35 @@ seconds are read from each run's usage line. In the ramp and loop benches each c
 
 | corner | setting | t1090 (us) | phase margin (deg) | loop gain at 1 kHz (dB) | loop point (% of VDDH) | slope ratio | lowest VDDA (mV) | idle current (nA) | CPU s ramp / loop / glitch |
 |---|---|---|---|---|---|---|---|---|---|
-| tt (1.8 V, 27 C) | fast (rsel=0) | 1.80 | 94.9 | 9.2 | 52.5 | 0.93 | -82 | 6.8 | 66 / 44 / 0.7 |
-| tt (1.8 V, 27 C) | slow (rsel=1) | 5.05 | 96.4 | 10.3 | 50.2 | 0.89 | -67 | 6.7 | 82 / 48 / 1.1 |
-| ss (1.62 V, -40 C) | fast (rsel=0) | 2.26 | 65.0 | 11.7 | 76.3 | 0.94 | -167 | 4.2 | 85 / 46 / 0.9 |
-| ss (1.62 V, -40 C) | slow (rsel=1) | 6.51 | 65.2 | 13.1 | 70.8 | 0.96 | -175 | 3.8 | 78 / 59 / 1.1 |
-| ff (1.98 V, -40 C) | fast (rsel=0) | 1.39 | 97.1 | 1.0 | 59.5 | 0.73 | -101 | 6.1 | 109 / 99 / 0.8 |
-| ff (1.98 V, -40 C) | slow (rsel=1) | 3.97 | 99.6 | 2.4 | 55.5 | 1.01 | -91 | 5.9 | 109 / 93 / 1.2 |
-| sf (1.98 V, 85 C) | fast (rsel=0) | 1.68 | 95.1 | 11.5 | 50.6 | 0.89 | -40 | 37.9 | 81 / 41 / 0.7 |
-| sf (1.98 V, 85 C) | slow (rsel=1) | 4.63 | 96.3 | 12.1 | 50.1 | 0.89 | -26 | 39.3 | 84 / 47 / 1.1 |
-| fs (1.62 V, -40 C) | fast (rsel=0) | 1.98 | 90.6 | 8.2 | 64.8 | 0.93 | -135 | 3.8 | 74 / 42 / 1.0 |
-| fs (1.62 V, -40 C) | slow (rsel=1) | 5.84 | 95.9 | 9.4 | 60.6 | 0.58 | -124 | 3.4 | 98 / 54 / 1.2 |
+| tt (1.8 V, 27 C) | fast (rsel=0) | 1.80 | 94.8 | 9.3 | 52.6 | 0.94 | 0.002 | 6.8 | 80 / 56 / 0.6 |
+| tt (1.8 V, 27 C) | slow (rsel=1) | 5.06 | 96.4 | 10.3 | 50.3 | 0.89 | 0.002 | 6.8 | 87 / 57 / 0.9 |
+| ss (1.62 V, -40 C) | fast (rsel=0) | 2.25 | 66.0 | 11.5 | 78.5 | 0.94 | -0.006 | 4.2 | 74 / 67 / 0.6 |
+| ss (1.62 V, -40 C) | slow (rsel=1) | 6.51 | 65.0 | 13.1 | 70.6 | 0.96 | -0.006 | 3.8 | 85 / 65 / 0.9 |
+| ff (1.98 V, -40 C) | fast (rsel=0) | 1.39 | 97.1 | 1.0 | 60.2 | 0.84 | -0.002 | 6.1 | 108 / 127 / 0.7 |
+| ff (1.98 V, -40 C) | slow (rsel=1) | 3.97 | 99.6 | 2.4 | 55.4 | 0.96 | -0.002 | 5.9 | 122 / 85 / 1.1 |
+| sf (1.98 V, 85 C) | fast (rsel=0) | 1.68 | 95.1 | 11.6 | 50.7 | 0.89 | 0.036 | 38.0 | 91 / 48 / 0.5 |
+| sf (1.98 V, 85 C) | slow (rsel=1) | 4.63 | 96.3 | 12.1 | 50.2 | 0.89 | 0.036 | 39.3 | 107 / 47 / 1.0 |
+| fs (1.62 V, -40 C) | fast (rsel=0) | 1.98 | 90.7 | 8.2 | 63.7 | 0.93 | -0.002 | 3.9 | 80 / 42 / 0.7 |
+| fs (1.62 V, -40 C) | slow (rsel=1) | 5.84 | 95.9 | 9.4 | 59.5 | 0.63 | -0.002 | 3.4 | 84 / 47 / 1.0 |
 
 Every ramp run sets PWR_OK exactly once (the bench fails otherwise), and no glitch run (a 0.3 V,
 20 ns step on VDDA at 85 % of the ramp) sets it at all. The six crossings of doc/crossings.md
-give one edge as well. The ramp figures are from runs on the header with the keeper's release
-hold, and so are the loop columns. The glitch CPU seconds are from the runs before it (the
-hold is off while the ramp runs), and the glitch runs at tt and ss were repeated with it
-(0 false sets). ramp_time is met at all ten runs, 1.39 to 6.51 us. header_stability is met at
-all ten runs, 65.0 deg at ss fast being the lowest. At tt fast and at ss, ff and fs the array
-of these benches decides at 42 to 66 % of VDDH, so the loop point moves to 52 to 76 %. Every loop
-run's .op draws 0.98 to 1.02 times (C_L + C_M) dV/dt through the switch and holds every cell
-within 0.12 mV of the transient. The loop bench costs 1.55 and 1.65 CPU-min at ff against its
-1.5 CPU-min budget (0.7 to 1.0 elsewhere). About 36 CPU-s of an ff run go to the transient's
-starting operating point, which needs gmin stepping there and converges directly at tt. The slope
-ratio stays within 0.89 to 1.01 except at ff fast (0.73) and fs slow (0.58). At fs slow the 100 ns
-window of the slope ends on a dip of VDDA of 10 to 15 mV as the cells decide, and the figure
-follows the few ns by which the solver places that dip. The waveform agrees within 0.1 mV
-with the run before the keeper's release hold (0.79) up to 6.21 us, and the dip comes 30 ns
-earlier. t1090 is the same in both. ff fast has not been examined. The loop gain at
-1 kHz is only 1.0 to 13.1 dB, lowest at ff, where the switch's own gm / gds is about 6 in the
-.op. The dip below VSS as the ramp starts reaches -175 mV at ss and is open
-(doc/failures.md). In the pulsed 50 MHz reads after PWR_OK, VDDA droops 33.2 mV below VDDH at
+give one edge as well. Every figure is from the header with the start follower and the limited
+set-filter hold (`signoff sim signoff/subpuf.toml ramp --corner tt,ss,ff,sf,fs --at rsel=0,1
+-j 3`, and the same with `loop` and `glitch`), and the CPU seconds are from runs three at a
+time. ramp_time is met at all ten runs, 1.39 to 6.51 us. header_stability is met at all ten
+runs, 65.0 deg at ss slow being the lowest. At tt fast and at ss, ff and fs the array of these
+benches decides at 37 to 68 % of VDDH, so the loop point moves to 52 to 79 %. Every loop run's
+.op draws 1.006 to 1.011 times (C_L + C_M) dV/dt through the switch and holds every cell within
+0.13 mV of the transient. The loop bench costs up to 2.1 CPU-min at ff against its 1.5 CPU-min
+budget (0.7 to 1.1 elsewhere), and the ramp bench up to 2.0 CPU-min. About 36 CPU-s of an ff
+loop run go to the transient's starting operating point, which needs gmin stepping there and
+converges directly at tt. The lowest VDDA from PWR_EN rising to PWR_OK is -0.006 to +0.036 mV,
+where it fell to -175 mV at ss before the start follower. The slope ratio stays within 0.89 to
+0.96 except at ff fast (0.84) and fs slow (0.63). At fs slow the 100 ns window of the slope ends
+on a dip of VDDA of 10 to 15 mV as the cells decide, and the figure follows the few ns by which
+the solver places that dip. The loop gain at 1 kHz is only 1.0 to 13.1 dB, lowest at ff, where
+the switch's own gm / gds is about 6 in the .op. In the pulsed 50 MHz reads after PWR_OK, VDDA droops 33.2 mV below VDDH at
 ff against a 30 mV budget (14 to 29 mV elsewhere), with about 2.5 times the precharge charge
 that the architecture assumes in the bench's read load.
 
@@ -196,15 +194,18 @@ setting, run once with a 1 ns maximum step (`--at tmax=1e-9`, a check outside th
 configuration, on the header before the keeper's release hold) gives the same t1090 and PWR_OK
 0.1 % later (3.428 against 3.425 us). With the hold, the crossing sf, 1.62 V, -40 C at the slow
 setting (the crossings' own header, `tmax=1e-9`) sets PWR_OK once, at 9.793 against 9.771 us.
+The set filter's hold after the set is limited to 1.8 to 6.8 uA, so that no step of 20 ns or
+less can empty C_F and set the latch within one step. Before the limit, such steps set PWR_OK
+early in the glitch, loop and ramp benches on the header with the start follower.
 
 A short PWR_EN low pulse mid-ramp turns the header off and restarts it from an unsettled state.
-The restart bench (`signoff sim signoff/subpuf.toml restart --corner C --at rsel=0,1`, schematic,
-the glitch bench's lumped load) drops PWR_EN for 60 ns where VDDA first passes 50 % of VDDH.
-PWR_OK then rises exactly once, after the restart, at every corner and setting. The highest VDDH
-current from the pulse to PWR_OK is 93 uA (ss slow) to 192 uA (ff fast). It flows in the off
-phase, while the plate hold keeps the Miller plate at VDDH as the clamp pulls VDDA down through
-C_M, against 6 to 25 uA in the ramp before the pulse. The lowest VDDA after the restart is
--33 mV at ff fast and -28 mV at ff slow, and 16 to 25 mV above VSS elsewhere.
+The restart bench (`signoff sim signoff/subpuf.toml restart --corner tt,ss,ff,sf,fs --at
+rsel=0,1`, schematic, the glitch bench's lumped load) drops PWR_EN for 60 ns where VDDA first
+passes 50 % of VDDH. PWR_OK then rises exactly once, after the restart, at every corner and
+setting. The highest VDDH current from the pulse to PWR_OK is 94 uA (ss slow) to 191 uA (ff
+fast). It flows in the off phase, while the plate hold keeps the Miller plate at VDDH as the
+clamp pulls VDDA down through C_M, against 6 to 25 uA in the ramp before the pulse. The lowest
+VDDA after the restart is +4.8 mV at ff and 17 to 26 mV elsewhere.
 
 ## Column: one bitline pair at 50 MHz timing
 

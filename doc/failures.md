@@ -154,10 +154,10 @@ Each entry: what failed, where it was seen, the cause, and the fix now in the de
   entries). At sf the transient's cells are decided, the .op draws 9 nA into the array, and the
   loop crosses unity at 2.7 MHz with 95.1 deg of phase margin and 11.5 dB of gain at 1 kHz.
 
-## header: VDDA pulled below VSS as the ramp starts (open)
+## header: VDDA pulled below VSS as the ramp starts
 - Seen: doc/powerup.png (powerup bench, tt, fast ramp): VDDA dips to about -80 mV near 0.5 us,
-  when PWR_EN rises and the clamp lets go, before the ramp lifts it. The ramp bench now prints
-  the lowest VDDA from PWR_EN rising to PWR_OK (vdda_min_mv) at every corner and setting
+  when PWR_EN rises and the clamp lets go, before the ramp lifts it. The ramp bench prints the
+  lowest VDDA from PWR_EN rising to PWR_OK (vdda_min_mv) at every corner and setting
   (`signoff sim signoff/subpuf.toml ramp --corner C --at rsel=R`, schematic, no mismatch):
 
   | corner | fast, rsel=0 (mV) | slow, rsel=1 (mV) |
@@ -171,9 +171,50 @@ Each entry: what failed, where it was seen, the cause, and the fix now in the de
 - Cause: once the clamp lets go, the sink pulls the gate, and the Miller plate with it, before
   the switch conducts, and the floating VDDA follows through C_M / (C_M + C_L). At ss, -40 C the
   switch threshold is higher and the dip lasts longer.
-- Fix: none yet. Presetting the gate alone leaves most of the dip, and presetting the plate
-  makes an uncontrolled VDDA jump, so neither is built. The dip stays within a diode drop, so
-  no junction of the array conducts.
+- Not kept: a gate preset leaves most of the dip, and a plate preset at a replica's level made
+  an uncontrolled VDDA jump, since the transmission gate M-G does not conduct between about
+  0.8 and 1.1 V at ss, -40 C. A mirror sink that held VDDA near VSS kept the dip to -6 mV but
+  loaded the whole ramp with 8 to 23 uA, and its release (at a VDDA level, on SWON, or on a
+  replica finger of its own) put that current into VDDA as a step, or came early at 85 C and
+  late at -40 C (a foot of 1.9 to 2.5 times the mid-ramp slope at ss). A follower at the bias
+  diode's length (8/4 and 12/4) added two thirds to the gate area on NB and slowed the bias
+  start, and at sf, fast setting, the ramp bench then set PWR_OK 100 ns after PWR_EN (the set
+  path's one-step solution, below).
+- Fix: a start follower. An NMOS from VDDH with its gate on the bias diode's node NB and its
+  source on VDDA (3/1, plus 5/1 through an enable at the fast setting) sources the charge that
+  C_M draws while the plate travels, so VDDA rests 6 to 45 mV above VSS until the switch
+  conducts, and the follower then turns itself off within a few tens of mV. It never sinks
+  current, and NB at VSS keeps it off outside RAMP, so it carries at most 2 fA while the clamp
+  is on. One designer read the change before it was built.
+- Result (same commands, schematic): vdda_min_mv -0.006 to +0.036 mV at all ten runs, t1090
+  within 0.01 us of before, PWR_OK 22 ns earlier at ss fast, idle current unchanged (3.4 to
+  39.3 nA). After a 60 ns PWR_EN low pulse at mid-ramp (restart bench) the lowest VDDA is now
+  +4.8 mV at ff, where it was -33 mV. The ramp's foot changes below 0.2 V (ss fast: a slope of
+  1.24 to 1.32 times mid-ramp near 50 mV, against 1.05); from 0.2 V up the slope is within 6 %
+  of before.
+
+## header: PWR_OK set in one solver step through the set filter's hold
+- Seen: on the header with the start follower, with the benches' 20 ns maximum step, the
+  glitch bench gave a false set at ss and ff, slow setting: F fell from VDD to 0.2 V in one
+  8 ns step with DET at 0.57 and 0.19 V. The loop bench at tt fast set PWR_OK before 60 % of
+  the ramp. The ramp bench at tt fast and ff slow saw the whole array fall back to its
+  metastable point in the ramp-done step, with VDDA 153 mV lower and 2.45 and 1.24 mA of idle
+  current after PWR_OK. With 10, 5, 2 or 1 ns steps every one of these runs passed.
+- Cause: the hold that keeps F low after the set (xfh, a bare 0.42/0.15 NMOS gated by Q) could
+  empty C_F within one implicit step of 5 ns or more, so F low, SETF high and Q high was a
+  consistent solution of one step, and the solver landed on it. The header before the follower
+  had the same solution and passed only on its own step sequence.
+- Fix: two 0.42/8 NMOS with their gates at VDD in series under xfh limit the hold to 1.8 uA
+  (ss, 85 C) to 6.8 uA (ff, -40 C). In a 20 ns step the hold now moves F by at most about
+  0.7 V against the 1.3 V that F must fall to reach the Schmitt trigger's low threshold, so the
+  one-step solution would need steps of about 37 ns. Leakage onto F after the set is at most
+  105 nA (ff, 85 C), against a hold of 1.4 uA or more. One designer read the change and found
+  nothing blocking. The benches keep their 20 ns maximum step.
+- Result (`signoff sim signoff/subpuf.toml glitch --corner tt,ss,ff,sf,fs --at rsel=0,1`, and
+  the same with ramp and restart, schematic): all ten glitch runs give 0 false sets, with holds
+  within 13 ns of 1 ns reference runs (ss slow 384 against 397 ns); all ten ramp and restart
+  runs set PWR_OK once; the ramp at the crossing sf, 1.62 V, -40 C, slow setting
+  (`--at vdd=1.62 --at temp=-40`) sets it once with a hold of 288 ns.
 
 ## flip bench: power-up values moved with temperature at the fast setting (flips)
 - Seen: the flip bench at tt, both mismatch samples (schematic; pull-ups pfet_01v8 0.42/0.20,
@@ -290,6 +331,21 @@ Each entry: what failed, where it was seen, the cause, and the fix now in the de
   cell differs from the transient by more than 0.12 mV. At ss fast the earlier 52.3 deg was
   read at 50 % with every cell still near its metastable point. The figures are in the
   datasheet's header table.
+
+## loop bench: .op cells against the transient at -40 C, fast setting
+- Seen: with the start follower in the header, the loop bench refused ss, ff and fs at the
+  fast setting: 1, 36 and 324 cells of the .op differed from the transient by up to 2.5 V
+  (`signoff sim signoff/subpuf.toml loop --corner ss,ff,fs --at rsel=0`, schematic).
+- Cause: at -40 C the ramp's 20 ns steps can decide a cell against its 60 mV stand-in offset
+  (the step bench puts the solver's own false offset there near 50 mV), and a small change of
+  the start's trajectory moved which cells did. The .op's nodesets put each cell at its
+  checkerboard group's mean level, so a cell decided against its group went to the group's
+  state, and a group split both ways went to its metastable point.
+- Fix: every storage node has a nodeset of its own, set from the transient at the chosen
+  instant (648 parameters, written by benches/gen_loop_nodesets.py), and the .op's offsets
+  weaken the pull-up of the node that the transient has low. The checks are unchanged.
+- Result: all three runs hold every cell as the transient has it (op_cells_unlike 0), and the
+  ten runs pass (doc/datasheet.md, the header table).
 
 ## loop bench: over its CPU budget at ff (open)
 - Seen: 2.0 and 2.1 CPU-min at ff (fast and slow setting) in CI against 1.5. Run alone, or
