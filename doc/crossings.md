@@ -46,19 +46,21 @@ bench's disturbed cells (0). The saturation currents of the devices bench are re
 
 From `make crossings` (`python3 benches/crossings.py`, 42 runs, schematic, no mismatch). The
 header ramp and PWR_OK filter rows come from `python3 benches/crossings.py --bench ramp --bench
-glitch` (24 runs) on the header with the keeper's release hold, and the other rows from the
-full pass before it, whose benches hold no header. The header ramp and PWR_OK filter rows give
+glitch` (24 runs, all met) on the header with the start follower and the limited set-filter
+hold, and the other rows from the full pass before it, whose benches hold no header. The
+column rows are from the write driver before its bitline hold had devices of its own; the
+column bench at the five corners gives 0 errors and 0 disturbed cells with the present one. The header ramp and PWR_OK filter rows give
 the fast setting (rsel=0) before the slow one (rsel=1). The runs took under 1 to 111 CPU
 seconds each, and the ramp runs peak at 1.6 GB.
 
 | block | crossing | figure | limit | result |
 |---|---|---|---|---|
-| header ramp | slow_cold | t1090 2.26 / 6.51 us; PWR_OK edges 1 / 1 | 1 to 10 us (ramp_time); 1 edge (bench) | met |
-| header ramp | fast_hot_low_supply | t1090 1.55 / 4.24 us; PWR_OK edges 1 / 1 | 1 to 10 us (ramp_time); 1 edge (bench) | met |
-| header ramp | sf_low_supply_cold | t1090 2.18 / 5.70 us; PWR_OK edges 1 / 1 | 1 to 10 us (ramp_time); 1 edge (bench) | met |
-| header ramp | fs_high_supply_hot | t1090 1.76 / 4.86 us; PWR_OK edges 1 / 1 | 1 to 10 us (ramp_time); 1 edge (bench) | met |
+| header ramp | slow_cold | t1090 2.25 / 6.51 us; PWR_OK edges 1 / 1 | 1 to 10 us (ramp_time); 1 edge (bench) | met |
+| header ramp | fast_hot_low_supply | t1090 1.55 / 4.25 us; PWR_OK edges 1 / 1 | 1 to 10 us (ramp_time); 1 edge (bench) | met |
+| header ramp | sf_low_supply_cold | t1090 2.17 / 5.70 us; PWR_OK edges 1 / 1 | 1 to 10 us (ramp_time); 1 edge (bench) | met |
+| header ramp | fs_high_supply_hot | t1090 1.76 / 4.87 us; PWR_OK edges 1 / 1 | 1 to 10 us (ramp_time); 1 edge (bench) | met |
 | header ramp | ss_passives_low | t1090 1.37 / 3.96 us; PWR_OK edges 1 / 1 | 1 to 10 us (ramp_time); 1 edge (bench) | met |
-| header ramp | ff_passives_high | t1090 2.31 / 6.55 us; PWR_OK edges 1 / 1 | 1 to 10 us (ramp_time); 1 edge (bench) | met |
+| header ramp | ff_passives_high | t1090 2.30 / 6.54 us; PWR_OK edges 1 / 1 | 1 to 10 us (ramp_time); 1 edge (bench) | met |
 | PWR_OK filter | slow_cold | false sets 0 / 0 | 0 (pwrok_glitch) | met |
 | PWR_OK filter | fast_hot_low_supply | false sets 0 / 0 | 0 (pwrok_glitch) | met |
 | PWR_OK filter | sf_low_supply_cold | false sets 0 / 0 | 0 (pwrok_glitch) | met |
@@ -95,18 +97,18 @@ fails by itself above 1 uA of idle current):
 
 | crossing | setting | hold (ns) | lowest VDDA (mV) | read droop (mV) | idle current (nA) | slope ratio | CPU s |
 |---|---|---|---|---|---|---|---|
-| slow_cold | fast | 394 | -167 | 14.0 | 4.2 | 0.94 | 59 |
-| slow_cold | slow | 396 | -175 | 13.7 | 3.8 | 0.96 | 91 |
-| fast_hot_low_supply | fast | 214 | 1 | 21.4 | 229.2 | 0.85 | 69 |
-| fast_hot_low_supply | slow | 221 | 1 | 21.2 | 252.2 | 0.85 | 86 |
-| sf_low_supply_cold | fast | 292 | -151 | 19.6 | 4.2 | 0.79 | 93 |
-| sf_low_supply_cold | slow | 283 | -163 | 19.6 | 3.6 | 0.82 | 85 |
-| fs_high_supply_hot | fast | 264 | 0 | 22.8 | 298.4 | 0.89 | 93 |
-| fs_high_supply_hot | slow | 285 | 0 | 22.3 | 324.6 | 0.89 | 109 |
-| ss_passives_low | fast | 230 | -163 | 15.1 | 3.7 | 0.93 | 97 |
-| ss_passives_low | slow | 240 | -175 | 14.8 | 3.3 | 0.95 | 95 |
-| ff_passives_high | fast | 328 | -98 | 31.3 | 6.2 | 0.96 | 81 |
-| ff_passives_high | slow | 339 | -87 | 31.3 | 6.0 | 0.88 | 85 |
+| slow_cold | fast | 373 | -0.006 | 14.0 | 4.2 | 0.94 | 57 |
+| slow_cold | slow | 379 | -0.006 | 13.7 | 3.8 | 0.96 | 60 |
+| fast_hot_low_supply | fast | 224 | 0.690 | 21.4 | 228.2 | 0.85 | 66 |
+| fast_hot_low_supply | slow | 233 | 0.690 | 21.2 | 251.2 | 0.85 | 79 |
+| sf_low_supply_cold | fast | 300 | -0.005 | 19.6 | 4.2 | 0.79 | 74 |
+| sf_low_supply_cold | slow | 288 | -0.005 | 19.6 | 3.6 | 0.82 | 65 |
+| fs_high_supply_hot | fast | 262 | 0.396 | 22.8 | 297.5 | 0.89 | 57 |
+| fs_high_supply_hot | slow | 279 | 0.396 | 22.3 | 323.7 | 0.89 | 76 |
+| ss_passives_low | fast | 231 | -0.007 | 15.1 | 3.8 | 0.93 | 72 |
+| ss_passives_low | slow | 239 | -0.007 | 14.8 | 3.3 | 0.95 | 75 |
+| ff_passives_high | fast | 327 | -0.001 | 31.3 | 6.2 | 0.90 | 87 |
+| ff_passives_high | slow | 330 | -0.001 | 31.3 | 5.9 | 0.88 | 91 |
 
 and these of the column:
 
