@@ -231,8 +231,8 @@ section.
        reviewed below), and the macro's step is capped at 1 and 2 ns; the wordlines' fall at
        the clear's end no longer follows the last address (row decoder, reviewed below), and
        the hold lets go through devices of its own, so the release no longer follows each
-       latch's data: the clear bench gives 0 cells changed at tt, and 4 to 11 at -40 C (open,
-       the solver's step)
+       latch's data: the clear bench gives 1 cell changed at tt, and 1 to 4 at -40 C in the CI
+       run of 22b8541 (open, the solver's step)
      - function_tt; the clear bench; release_split
 
 Reviews of architecture changes
