@@ -159,7 +159,7 @@ let mid_cells_undecided = undecided[kmid]
 echo "mid_cells_undecided = $&mid_cells_undecided"
 
 * Find the solved point just after the last one with any cell undecided. Counting from the
-* end avoids the start of the ramp, where VDDA below VSS makes every cell look decided.
+* end skips the start of the ramp, where VDDA is near VSS and the test means nothing.
 let idx = vector(length(time))
 let klast = length(time) - 1
 let kdec = vecmax((undecided gt 0)*idx) + 1
@@ -227,7 +227,6 @@ echo "cells_b_qb_v = $&vb_qb"
 let tran_cells_undecided = undecided[kop]
 echo "tran_cells_undecided = $&tran_cells_undecided"
 set tplot = $curplot
-set undecided_s = "$&tran_cells_undecided"
 
 * slope over +-50 ns about the instant
 let ts1 = tmid - 50n
@@ -290,24 +289,21 @@ foreach n $cells
   let k = k + 1
 end
 reset
-* The reset clears the offsets: set them again where the transient's cells are decided.
-* Where the nodesets alone do not converge, ngspice falls back to gmin stepping, which drops
-* them, and at ff that left every cell at its metastable point. Stepping down from there, the
-* offsets lead each cell to its side: 60 mV on the pull-up of the node that the transient has
-* low. At -40 C the ramp's 20 ns steps can decide a cell against its own offset, so the side
-* comes from the transient, not from the offsets' checkerboard. Cells still undecided at the
-* instant are nearer their metastable point than any decided state, so they go without.
-if $undecided_s eq 0
-  let k = 0
-  foreach n $cells
-    set side = xpl
-    if dqtr[k] gt 0
-      set side = xpr
-    end
-    let dv = @m.xarr.{$n}.{$side}.msky130_fd_pr__pfet_01v8[delvto] - 0.06
-    alter @m.xarr.{$n}.{$side}.msky130_fd_pr__pfet_01v8[delvto] = $&dv
-    let k = k + 1
+* The reset clears the offsets, so set them again. Where the nodesets alone do not converge,
+* ngspice falls back to gmin stepping, which drops them, and at ff that left every cell at its
+* metastable point. Stepping down from there, the offsets lead each cell to its side: 60 mV on
+* the pull-up of the node that the transient has low. At -40 C the ramp's 20 ns steps can
+* decide a cell against its own offset, so the side comes from the transient, not from the
+* offsets' checkerboard. The instant follows the array's decision, so every cell is decided.
+let k = 0
+foreach n $cells
+  set side = xpl
+  if dqtr[k] gt 0
+    set side = xpr
   end
+  let dv = @m.xarr.{$n}.{$side}.msky130_fd_pr__pfet_01v8[delvto] - 0.06
+  alter @m.xarr.{$n}.{$side}.msky130_fd_pr__pfet_01v8[delvto] = $&dv
+  let k = k + 1
 end
 alter rima = 1e-3
 alter rimg = 1e-3
