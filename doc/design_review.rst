@@ -1,11 +1,11 @@
 Design review
 =============
 
-Each finding against the plan (R1 to R14), the three later cases (C1 to C3) and the findings
-against the circuit (L1 to L23), with its failing case, its severity, the fix or the reason
-for none, and the test or run that covers it. "Open" items stand in signoff/pending.
-Architecture changes get one reader's review before they are built; those reviews are the last
-section.
+Each finding against the plan (R1 to R14), the three later cases (C1 to C3), the findings
+against the circuit (L1 to L23) and the one against the documents (D1), with its failing case,
+its severity, the fix or the reason for none, and the test or run that covers it. "Open"
+items stand in signoff/pending. Architecture changes get one reader's review before they are
+built; those reviews are the last section.
 
 .. list-table::
    :header-rows: 1
@@ -287,6 +287,12 @@ section.
        -40 and 85 C (6.36, 6.41 ns); leak at ff (0.0743 uA); current at tt (schematic, `signoff
        sim` of each); open: the clear, imbalance, enroll and powerup benches' own holds
        (signoff/pending, review-repeated)
+   * - D1 bench-reach
+     - the flips and leakage figures read as the macro's
+     - low
+     - the flip bench leaves out the clear; the leak bench's stand-in offsets leave each weakened
+       pull-up off; both tables say so
+     - results table (doc/gen_results.py); datasheet
 
 Reviews of architecture changes
 -------------------------------

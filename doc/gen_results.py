@@ -20,6 +20,12 @@ import config_rows  # noqa: E402
 
 START, END = "<!-- results -->", "<!-- /results -->"
 
+# Where a row's bench is not the whole macro, the table says so beside the row's conditions
+# or its figure, so that the figure claims no more than its run shows.
+WHERE_NOTES = {"flips": "header and array without the clear"}
+FIGURE_NOTES = {"leakage": "with the 60 mV stand-in offsets, which leave each cell's weakened pull-up off."
+                           " This is below the array's leakage with mismatch."}
+
 
 def rows():
     return config_rows.entries("spec", included_first=True)
@@ -59,6 +65,8 @@ def table(folder, label):
         if found:
             worst = min(found, key=lambda e: margin(row, float(e["value"])))
             figure, where, netlist = f"{float(worst['value']):.4g} {unit}", worst["where"], worst["netlist"]
+            figure += f", {FIGURE_NOTES[name]}" if name in FIGURE_NOTES else ""
+            where += f", {WHERE_NOTES[name]}" if name in WHERE_NOTES else ""
         else:
             figure, where, netlist = "not measured", "", ""
         state = "stretch, gates nothing" if row.get("stretch") else status.get(name, "not judged")

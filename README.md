@@ -43,13 +43,13 @@ corners and samples of the run;
 | ones_fraction | 38 to 62 % | 44.53 % | ss rsel=0 sample 2 | schematic | met |
 | ramp_time | 1 to 10 us | 1.393 us | ff rsel=0 | schematic | met |
 | header_stability | at least 45 deg | 64.99 deg | ss rsel=1 | schematic | met |
-| flips | at most 10 % | 3.906 % | tt rsel=1 sample 1 | schematic | met |
+| flips | at most 10 % | 3.906 % | tt rsel=1 sample 1, header and array without the clear | schematic | met |
 | imbalance_max | -3 to 3 mV | -0.25 mV | tt rsel=1 | schematic | met |
 | imbalance_min | -3 to 3 mV | -0.25 mV | tt rsel=0 | schematic | met |
 | access | at most 8 ns | 6.411 ns | ss temp=85 vdd=1.62 | schematic | met |
 | supply_current | at most 200 uA | 183.6 uA | tt temp=27 vdd=1.8 | schematic | met |
 | current_reads | at most 0 bits | 0 bits | tt temp=27 vdd=1.8 | schematic | met |
-| leakage | at most 1 uA | 0.07433 uA | ff temp=85 vdd=1.8 | schematic | stretch, gates nothing |
+| leakage | at most 1 uA | 0.07433 uA, with the 60 mV stand-in offsets, which leave each cell's weakened pull-up off. This is below the array's leakage with mismatch. | ff temp=85 vdd=1.8 | schematic | stretch, gates nothing |
 | model_ones_mismatch | 48 to 52 % | not measured |  |  | open (pending) |
 | model_ones_skewed | 48 to 52 % | not measured |  |  | open (pending) |
 | model_unstable_mismatch | at most 1 % | not measured |  |  | open (pending) |

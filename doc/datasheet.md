@@ -66,13 +66,13 @@ corners and samples of the run;
 | ones_fraction | 38 to 62 % | 44.53 % | ss rsel=0 sample 2 | schematic | met |
 | ramp_time | 1 to 10 us | 1.393 us | ff rsel=0 | schematic | met |
 | header_stability | at least 45 deg | 64.99 deg | ss rsel=1 | schematic | met |
-| flips | at most 10 % | 3.906 % | tt rsel=1 sample 1 | schematic | met |
+| flips | at most 10 % | 3.906 % | tt rsel=1 sample 1, header and array without the clear | schematic | met |
 | imbalance_max | -3 to 3 mV | -0.25 mV | tt rsel=1 | schematic | met |
 | imbalance_min | -3 to 3 mV | -0.25 mV | tt rsel=0 | schematic | met |
 | access | at most 8 ns | 6.411 ns | ss temp=85 vdd=1.62 | schematic | met |
 | supply_current | at most 200 uA | 183.6 uA | tt temp=27 vdd=1.8 | schematic | met |
 | current_reads | at most 0 bits | 0 bits | tt temp=27 vdd=1.8 | schematic | met |
-| leakage | at most 1 uA | 0.07433 uA | ff temp=85 vdd=1.8 | schematic | stretch, gates nothing |
+| leakage | at most 1 uA | 0.07433 uA, with the 60 mV stand-in offsets, which leave each cell's weakened pull-up off. This is below the array's leakage with mismatch. | ff temp=85 vdd=1.8 | schematic | stretch, gates nothing |
 | model_ones_mismatch | 48 to 52 % | not measured |  |  | open (pending) |
 | model_ones_skewed | 48 to 52 % | not measured |  |  | open (pending) |
 | model_unstable_mismatch | at most 1 % | not measured |  |  | open (pending) |
@@ -259,7 +259,7 @@ time and peak memory from the deck's usage line.
 | access | `signoff sim signoff/subpuf.toml access --corner ss --at vdd=1.62 --at temp=-40` | 6.36 ns, 0 wrong bits | at most 8 ns | 1.1 | 2717 |
 | access | `signoff sim signoff/subpuf.toml access --corner ss --at vdd=1.62 --at temp=85` | 6.40 ns, 0 wrong bits | at most 8 ns | 1.1 | 2718 |
 | supply_current, current_reads | `signoff sim signoff/subpuf.toml current --corner tt --at vdd=1.8 --at temp=27` | 183.2 uA (30.1 uA of it from VDDH), 0 wrong bits, VDDA 34.4 mV below VDDH | at most 200 uA, 0 bits | 6.8 | 2718 |
-| leakage (stretch) | `signoff sim signoff/subpuf.toml leak --corner ff --at vdd=1.8 --at temp=85` | 0.074 uA from VDDH (7.3 uA from VDD), 0 cells undecided | at most 1 uA | 0.5 | 2718 |
+| leakage (stretch) | `signoff sim signoff/subpuf.toml leak --corner ff --at vdd=1.8 --at temp=85` | 0.074 uA from VDDH (7.3 uA from VDD), 0 cells undecided, with the 60 mV stand-in offsets, which leave each cell's weakened pull-up off. This is below the array's leakage with mismatch. | at most 1 uA | 0.5 | 2718 |
 
 All four rows are met. The current bench's 6.8 CPU-min is above its 3 CPU-min budget
 (signoff/cpu_budget.toml), since its 50 clocked cycles take about 130 solver steps each. The
@@ -329,6 +329,10 @@ differs from the 1.8 V, 27 C one. Runs: `signoff sim signoff/subpuf.toml flip --
 --samples 2 --at rsel=R` (schematic, typical process). The step is held near 2 ns from VDDA at
 0.3 V, and near 0.5 ns from 0.6 V at the -40 C points of the fast setting, where a balanced cell
 needs it (step bench), until about 200 ns past PWR_OK.
+
+The bench powers the header and the array alone from 0 V, without the clear that comes before
+every power-up of the macro, so its counts are not the macro's. The macro's own power-up after
+its clear has not been counted across supply and temperature.
 
 Figures from the flip runs of the clean-clone CI run of commit 1a4231f (schematic, typical
 process):
